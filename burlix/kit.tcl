@@ -1,0 +1,116 @@
+# Process kit access
+
+namespace eval ::burlix::kit {
+    variable known {ihp-sg13g2}
+}
+
+# Return the kit's folder, refusing a kit that is not installed here
+proc ::burlix::kit::root {{name ihp-sg13g2}} {
+    variable known
+    if {$name ni $known} {
+        error "burlix: unknown kit '$name' (this project knows [join $known {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "burlix: PDK_ROOT is not set, so the kit '$name' can't be found"
+    }
+    set dir [file join $::env(PDK_ROOT) $name]
+    if {![file isdirectory $dir]} {
+        error "burlix: the kit '$name' is not installed under $::env(PDK_ROOT)"
+    }
+    return $dir
+}
+
+proc ::burlix::kit::spiceinit {{name ihp-sg13g2}} {
+    set path [file join [root $name] libs.tech ngspice .spiceinit]
+    if {![file readable $path]} {
+        error "burlix: the kit's .spiceinit is missing ($path)"
+    }
+    return $path
+}
+
+proc ::burlix::kit::models {{name ihp-sg13g2}} {
+    return [file join [root $name] libs.tech ngspice models]
+}
+
+# Read the corners of a limits file
+#
+# Only the [[corner]] tables are read. Every line inside them must be a
+# plain key = value pair, so that a corner can't be half understood.
+proc ::burlix::kit::corners {path} {
+    if {![file readable $path]} {
+        error "burlix: limits file $path can't be read"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set corners {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {$text eq ""} continue
+        if {[string match {\[*} $text]} {
+            if {$inside} { lappend corners [corner_check $current $path] }
+            set inside [expr {$text eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(\S.*)$} $text -> key value]} {
+            error "burlix: $path:$number: unreadable corner line '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> word]} {
+            set value $word
+        } elseif {![string is double -strict $value]} {
+            error "burlix: $path:$number: unreadable value '$value'"
+        }
+        dict set current $key $value
+    }
+    if {$inside} { lappend corners [corner_check $current $path] }
+    if {[llength $corners] == 0} {
+        error "burlix: $path has no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+proc ::burlix::kit::corner_check {corner path} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "burlix: a corner in $path has no $key"
+        }
+    }
+    if {[dict get $corner process] ni {tt ss ff sf fs}} {
+        error "burlix: corner [dict get $corner name] has an unknown process '[dict get $corner process]'"
+    }
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} { dict set corner $key typ }
+        if {[dict get $corner $key] ni {typ bcs wcs}} {
+            error "burlix: corner [dict get $corner name] has an unknown $key section '[dict get $corner $key]'"
+        }
+    }
+    return $corner
+}
+
+proc ::burlix::kit::corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    error "burlix: no corner named '$name'"
+}
+
+# Write the model header of a deck for one corner
+proc ::burlix::kit::header {corner {vdd ""}} {
+    if {$vdd eq ""} { set vdd [dict get $corner vdd] }
+    set process [dict get $corner process]
+    set lines [list \
+        "* corner [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_$process" \
+        ".lib cornerRES.lib res_[dict get $corner res]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=$vdd"]
+    return [join $lines \n]
+}

@@ -1,0 +1,122 @@
+# ngspice batch runner
+
+namespace eval ::burlix::ngspice {
+    variable program ngspice
+
+    # Lines of an ngspice log that void a run
+    variable failures {
+        {(?i)\merror\M}
+        {(?i)\mfatal\M}
+        {(?i)could not find}
+        {(?i)unable to find}
+        {(?i)no such vector}
+        {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted}
+        {(?i)\mfailed\M}
+        {(?i)segmentation fault}
+    }
+}
+
+# Run a deck in its own folder and return its figures
+#
+# The kit's .spiceinit is copied beside the deck, because ngspice reads it
+# from the working folder and loads the OSDI models through it.
+proc ::burlix::ngspice::run {folder deck figures {kit ihp-sg13g2}} {
+    variable program
+    set spiceinit [::burlix::kit::spiceinit $kit]
+
+    file delete -force $folder
+    file mkdir $folder
+    file copy $spiceinit [file join $folder .spiceinit]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+
+    # Pin one thread and the kit for this run only
+    set saved [array get ::env]
+    set ::env(PDK) $kit
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set status [catch {exec $program -b deck.sp >& run.log} message]
+    cd $here
+    array unset ::env
+    array set ::env $saved
+
+    set log [file join $folder run.log]
+    if {![file readable $log]} {
+        error "burlix: ngspice left no log in $folder ($message)"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    if {$status} {
+        error "burlix: ngspice failed in $folder: [first_failure $text $message]"
+    }
+    set failure [first_failure $text ""]
+    if {$failure ne ""} {
+        error "burlix: ngspice reported an error in $folder: $failure"
+    }
+    if {[catch {figures $text $figures} result]} {
+        error "$result (run in $folder)"
+    }
+    return $result
+}
+
+proc ::burlix::ngspice::first_failure {text fallback} {
+    variable failures
+    foreach line [split $text \n] {
+        # Skip the echoed title, which may name anything
+        if {[string match {Circuit: *} $line]} continue
+        foreach pattern $failures {
+            if {[regexp $pattern $line]} { return [string trim $line] }
+        }
+    }
+    return $fallback
+}
+
+# Read name = value lines
+#
+# Every name asked for must appear exactly once with a finite number.
+# A line that starts with such a name but does not read as one is an error.
+proc ::burlix::ngspice::figures {text names} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([^\s=]+)} $line -> name]} continue
+        if {$name ni $names} continue
+        if {![regexp {^\s*\S+\s*=\s*(\S+)\s*$} $line -> value]} {
+            error "burlix: garbled line '[string trim $line]'"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+            error "burlix: $name is not a number in '[string trim $line]'"
+        }
+        if {[dict exists $result $name]} {
+            error "burlix: $name is printed twice"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "burlix: the run printed no value for $name"
+        }
+    }
+    return $result
+}
+
+# Assemble a deck from a title, a model header and netlist parts
+#
+# xschem ends a netlist with .end, which would stop ngspice in the middle of
+# the deck, so every .end is dropped and one is written last.
+proc ::burlix::ngspice::deck {title header parts} {
+    set lines [list "* $title" $header]
+    foreach part $parts {
+        foreach line [split $part \n] {
+            if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+            lappend lines $line
+        }
+    }
+    lappend lines .end
+    return [join $lines \n]
+}

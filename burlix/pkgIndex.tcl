@@ -1,0 +1,8 @@
+# Burlix package index
+
+package ifneeded burlix 0.1 [list apply {{dir} {
+    foreach step {kit ngspice schematic design} {
+        source [file join $dir $step.tcl]
+    }
+    package provide burlix 0.1
+}} $dir]

@@ -1,0 +1,74 @@
+Design review findings
+======================
+
+The plan of wurx was read once before any design work, and twelve faults remained after duplicates were merged. Each is listed here with the test or run that covers it. A finding whose test is not built yet keeps the matching row in signoff/pending, and its status says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - The power-up bench sent the pattern from t = 0. PRBS-5 opens with five ones, so the carrier was absorbed into the baseline during acquisition, and valid_us was 500 us or more at every corner.
+     - high
+     - The supply ramps with no carrier, and the bits 1011 start at 200 us. A carrier present at power-up gets a run of its own, described in the datasheet.
+     - The powerup row at every corner and temperature, and the carrier-at-power-up run. Comes with a later issue, and stays listed (wurx:spec:powerup, burlix:todo:bench_powerup).
+   * - 2
+     - The integrator's sub-nanoampere tail slews the loop capacitor at under 1 mV/us, so the walk to the baseline took 480 us at tt and over 1 ms at ss_cold. The linear time constant exceeded its own target.
+     - high
+     - An acquisition boost drives the loop capacitor while the chain output is far above the reference and data is low. The linear time constant is held at or below 25 us at every corner, and the walk is budgeted at ss_cold for the worst of 40 samples.
+     - The powerup row with 40 mismatch samples at ss_cold, and a loop-acquisition run. Comes with a later issue, and stays listed (burlix:todo:cell_canceller, burlix:todo:bench_powerup).
+   * - 3
+     - With a current-source load the drain step does not depend on the bias current and grows towards weak inversion, so a detector at a quarter of its peak current gave a larger step than one at the peak.
+     - high
+     - The drain works into an rppd transimpedance resistor that sets the output resistance. The detbias search measures the rectified current with the drain held by a DC source. The fault biases the detector on the low-current side, where d2Id/dVg2 is a quarter of its peak.
+     - wurx_detector is drawn with the transimpedance resistor, and its operating-point test checks the drain against the resistor's share of the current. The detbias row at every corner and the detector_bias_quarter fault come with a later issue, and stay listed (wurx:spec:detector_bias, wurx:faults:detector_bias_quarter).
+   * - 4
+     - The no-carrier run counted only rising edges after the valid time, so a receiver whose data rose during the ramp and stayed high scored no wakes.
+     - high
+     - A wake is a rising edge after the valid time, plus one if data is high at the valid time. canceller_cap_short is entered against the pattern row alone.
+     - The falsewake row, a stuck-high case in the measurement tests, and the canceller_cap_short fault. Comes with a later issue, and stays listed (burlix:todo:bench_falsewake, wurx:faults:canceller_cap_short).
+   * - 5
+     - The CI budget counted 15 minutes of sign-off simulation, while the locked rows, stretch rows and fault re-runs need 71 to 102 minutes on two cores.
+     - high
+     - Stretch rows run at tt in sign-off, the power-up bench stops at 0.6 ms, and the 1 GHz comparison runs on the detector cell alone. Every bench's measured time goes into doc/ci_budget.rst.
+     - doc/ci_budget.rst, which holds the measured time of every CI step built so far, and the CI time of every landing. Open while benches are still to be built.
+   * - 6
+     - A replica of a quarter of the detector's size left a 4 sigma imbalance of 38 to 100 nA against a VI converter that spans about 48 nA, so the loop saturated.
+     - high
+     - Burlix computes the 4 sigma imbalance of detector, replica and load from the kit's mismatch coefficients and refuses a sizing whose imbalance exceeds the converter's linear range.
+     - A sizing test against the kit's mismatch figures, and false_wake with 40 samples. Comes with a later issue, and stays listed (burlix:todo:chain_sizing, wurx:spec:false_wake).
+   * - 7
+     - The kit's default MOS model is quasi-static, so a comparison of the chain at 1 GHz and at 10 MHz could not fail.
+     - medium
+     - The carrier bench compares rfmode=1 with rfmode=0 at 1 GHz (nqs_ratio) on the detector cell, and the detector study states the 1 GHz loss.
+     - The carrier bench and the detector study. Comes with a later issue, and stays listed (wurx:spec:carrier_ratio, burlix:todo:detector_length_study).
+   * - 8
+     - The curvature at the true derivative peak is far below the assumed value, the gated loop removes part of the step before data rises, and at ff_hot the step fell below a threshold that grew with temperature.
+     - high
+     - The sensitivity budget is computed from the tables at the true peak at every corner, with loop loss and droop and 3 dB to spare. The chain gain is 30 dB and the threshold tracks the step.
+     - The pattern row at every corner and a budget report from Burlix. Comes with a later issue, and stays listed (wurx:spec:pattern_errors, burlix:todo:chain_sizing).
+   * - 9
+     - A 5 MOhm gate feed needs over 6,500 um2 of rppd, which took the area to 26,000 um2 against 20,000.
+     - medium
+     - The gate feed is 500 kOhm, rppd is counted at 0.34 um2 a square, and Burlix prints its estimate beside the drawn area.
+     - wurx_detector draws the 500 kOhm feed. The core_area row and the area estimate test come with the top cell in a later issue, and stay listed (wurx:spec:core_area, burlix:todo:cell_top).
+   * - 10
+     - Mirrors of gm/ID 8 or less and sub-nanoampere tails can't be sized from tables that end at L = 10 um.
+     - medium
+     - The tables reach L = 50 um, mirrors are sized by area for 1 % current mismatch, and the canceller tail comes from a current divider.
+     - A table range test and a mirror sizing test. Comes with a later issue, and stays listed (burlix:todo:device_tables, burlix:todo:chain_sizing).
+   * - 11
+     - The supply budget left out the current that sets the comparator threshold.
+     - medium
+     - The bias cell's budget of 0.4 uA holds the threshold current.
+     - The supply_current row. Comes with a later issue, and stays listed (wurx:spec:supply_current, burlix:todo:cell_bias).
+   * - 12
+     - The whole pattern at 1 GHz takes hours a corner and could not be resumed.
+     - medium
+     - The long form runs bit by bit and can be resumed, and stays pending until its measured cost per bit decides. Sign-off rests on the short form and the carrier bench.
+     - The pattern_long_report row and the carrier bench. Comes with a later issue, and stays listed (burlix:todo:pattern_long_report, wurx:spec:carrier_ratio).

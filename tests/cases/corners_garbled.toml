@@ -1,0 +1,8 @@
+# Corner with a line that is not key = value
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd 1.2
+temp = 27

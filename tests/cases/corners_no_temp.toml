@@ -1,0 +1,5 @@
+# Corner without a temperature
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2

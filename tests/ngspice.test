@@ -1,0 +1,106 @@
+# ngspice runner tests
+
+namespace import -force tcltest::*
+
+proc case_text {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc case_deck {name} {
+    set corner [::burlix::kit::corner [::burlix::kit::corners signoff/wurx.limits.toml] tt]
+    return [::burlix::ngspice::deck $name [::burlix::kit::header $corner] [list [case_text $name]]]
+}
+
+set runs [file join build tests runs]
+
+# Read figures
+test figures-read {name = value lines are read, other lines ignored} -body {
+    ::burlix::ngspice::figures "Circuit: x\nidet_ua = 0.625\n  vd_v   =  5.9e-01\nNote: done" {idet_ua vd_v}
+} -result {idet_ua 0.625 vd_v 0.59}
+
+foreach {name text message} {
+    missing   "idet_ua = 0.625"                {*no value for vd_v*}
+    garbled   "idet_ua = 0.625\nvd_v 0.59"     {*garbled line 'vd_v 0.59'*}
+    trailing  "idet_ua = 0.625\nvd_v = 0.59 V" {*garbled line*}
+    word      "idet_ua = 0.625\nvd_v = high"   {*vd_v is not a number*}
+    nan       "idet_ua = 0.625\nvd_v = nan"    {*vd_v is not a number*}
+    infinite  "idet_ua = inf\nvd_v = 0.59"     {*idet_ua is not a number*}
+    empty     "idet_ua = 0.625\nvd_v ="        {*garbled line*}
+    twice     "idet_ua = 0.625\nvd_v = 0.59\nvd_v = 0.60" {*vd_v is printed twice*}
+} {
+    test figures-$name "a $name figure fails" -body [list \
+        ::burlix::ngspice::figures $text {idet_ua vd_v}] \
+        -returnCodes error -match glob -result $message
+}
+
+# Run decks
+test run-divider {a divider gives the hand-calculated voltage and current} -body {
+    set figures [::burlix::ngspice::run [file join $runs divider] [case_deck divider.cir] {vmid itop_ua}]
+    list [format %.6f [dict get $figures vmid]] [format %.4f [expr {1e6 * [dict get $figures itop_ua]}]]
+} -result {0.300000 30.0000}
+
+test run-folder {the run folder holds the deck, the log and the kit's .spiceinit} -body {
+    set folder [file join $runs divider]
+    list [file exists $folder/deck.sp] [file exists $folder/run.log] [file exists $folder/.spiceinit]
+} -result {1 1 1}
+
+test run-kit-device {a kit NMOS runs, and its current equals that of its drain source} -body {
+    set figures [::burlix::ngspice::run [file join $runs nmos] [case_deck nmos_bias.cir] {id_ua id_source_ua}]
+    set device [dict get $figures id_ua]
+    set source [expr {-[dict get $figures id_source_ua]}]
+    expr {$device > 1e-7 && abs($device - $source) < 1e-3 * $device}
+} -result 1
+
+test run-unknown-model {an unknown subcircuit is an error, never a zero} -body {
+    ::burlix::ngspice::run [file join $runs unknown] [case_deck unknown_model.cir] {vtop}
+} -returnCodes error -match glob -result {*ngspice*}
+
+test run-measure-fails {a failed measurement is an error} -body {
+    ::burlix::ngspice::run [file join $runs measure] [case_deck measure_fails.cir] {tcross}
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test run-missing-figure {a figure the deck does not print is an error} -body {
+    ::burlix::ngspice::run [file join $runs divider_missing] [case_deck divider.cir] {vmid vout}
+} -returnCodes error -match glob -result {*no value for vout*}
+
+test run-nokit {a run for an unknown kit is refused} -body {
+    ::burlix::ngspice::run [file join $runs nokit] [case_deck divider.cir] {vmid} nokit
+} -returnCodes error -match glob -result {*unknown kit 'nokit'*}
+
+test run-no-spiceinit {a kit without .spiceinit stops the run} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [tcltest::temporaryDirectory] bare_pdk_root]
+    file mkdir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+} -body {
+    ::burlix::ngspice::run [file join $runs bare] "* empty\n.end" {vmid}
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*.spiceinit is missing*}
+
+test run-no-program {a missing ngspice is an error} -setup {
+    set saved $::burlix::ngspice::program
+    set ::burlix::ngspice::program no-such-ngspice
+} -body {
+    ::burlix::ngspice::run [file join $runs noprogram] [case_deck divider.cir] {vmid}
+} -cleanup {
+    set ::burlix::ngspice::program $saved
+} -returnCodes error -match glob -result {*ngspice*}
+
+test run-environment {the run restores the caller's PDK and thread settings} -body {
+    set before [list [info exists ::env(PDK)] [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]]
+    ::burlix::ngspice::run [file join $runs divider] [case_deck divider.cir] {vmid}
+    set after [list [info exists ::env(PDK)] [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]]
+    expr {$before eq $after}
+} -result 1
+
+test deck-end {every .end of a part is dropped and one is written last} -body {
+    ::burlix::ngspice::deck title "* header" [list "R1 a 0 1k\n.end" "R2 a 0 2k\n.END\n"]
+} -result {* title
+* header
+R1 a 0 1k
+R2 a 0 2k
+
+.end}

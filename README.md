@@ -1,0 +1,48 @@
+# Burlix
+
+Burlix is a gm/ID sizing tool written in Tcl for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). It sizes a block from the design choices you give it, writes the block's xschem schematics, symbols and testbenches, draws its layout with Magic, and runs its benches in ngspice.
+
+Its first design is `wurx`, the baseband of a microwatt wake-up receiver. A square-law NMOS detector biased at the peak of d2Id/dVg2 rectifies the carrier, a gain chain with a current-mode offset canceller amplifies the envelope, and a comparator with hysteresis turns it into bits. So far the detector cell, `wurx_detector`, is built. Its sizes are provisional until the detector study replaces them (see doc/wurx_detector.rst).
+
+## Use
+
+You need the tools in the table below on your PATH and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the detector's views and runs its operating-point bench at tt |
+| `make views` | builds every schematic, symbol, testbench, netlist and layout under build/ |
+| `make test` | builds the views and runs the own tests |
+| `make check` | builds everything from source, runs the own tests and `signoff run signoff/wurx.toml`, then prints signoff/pending |
+| `make save-views` | copies the rebuilt schematics, symbols and testbenches over the committed ones |
+
+The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first. The own tests end with a line of the form `N passed, N failed`.
+
+`bin/burlix` is the command-line entry. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures.
+
+## Design flow
+
+design/wurx.tcl holds the design choices: the detector's sizes, the cell's devices and the benches. `bin/burlix views` writes the schematics and symbols to build/xschem and the testbenches to build/bench. The committed copies in xschem/ and bench/ must equal the rebuilt ones, which sign-off checks, so after a change of design you run `make save-views` and commit the result.
+
+xschem netlists every schematic in batch through its Tcl interface. A bench runs on the plain path: Burlix writes a deck from the kit's corner sections, the testbench netlist and the bench's control script in bench/, and runs it in a folder of its own under build/runs with the kit's .spiceinit beside it.
+
+The leaf-cell layouts are drawn by the Magic Tcl scripts in layout/ with the kit's device generators. Magic leaves the EXTBlock layer (111/0) out of its GDS, so layout/extblock.py adds it over every rppd body before sign-off reads the file.
+
+## Sign-off
+
+The project needs the installed `signoff` command, which judges the views that Burlix builds. `signoff run signoff/wurx.toml` runs DRC, LVS and extraction on every listed cell, checks the committed views against the rebuilt ones and compares the lock, then judges the specification rows on the extracted netlists. Only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, so the design is not signed off yet.
+
+signoff/wurx.limits.toml is a copy of the locked specification and is never edited. signoff/pending lists every row of the specification and every part of the plan that is not met or not built yet, one row each with its reason.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, as a batch process with one thread |
+| xschem 3.4 | schematics, symbols and netlists |
+| Magic | leaf-cell layout with the kit's device generators |
+| KLayout (Python module) | the GDS post-step |
+| signoff | DRC, LVS, extraction and the specification over corners |
+| tclsh 8.6 with tcltest | Burlix and its tests |
+
+ngspice's own Tcl module is packaged only for ngspice 44.2, one release behind the ngspice 45 that sign-off uses. Burlix therefore runs ngspice 45 as a separate batch process, which is the nearest served form of that interface, and reads its figures from `name = value` lines.
