@@ -117,4 +117,14 @@ The detector runs 1 to 2 % above twice the replica current, because its drain si
 Layout
 ------
 
-layout/wurx_detector.tcl draws the cell in Magic with the kit's device generators, from the same sizes. The GDS is written to build/layout and is never committed.
+layout/wurx_detector.tcl draws the cell in Magic with the kit's device generators, from the same sizes, and layout/extblock.py adds the EXTBlock layer that Magic leaves out of its GDS. ``make layouts`` writes build/layout/wurx_detector.gds, which is never committed.
+
+The cell measures 76.9 x 49.0 um, 3,770 um2 in the sign-off run of ``make check``. Its floorplan is as follows.
+
+* Both resistors share one rppd array of 77 straight segments in one guard ring, joined in series by metal1. The first 25 segments form RFEED and the next 50 form RT, and a dummy at each end is tied to vss.
+* The two cap_cmim units of CBYP sit over the array. Their bottom plate on Metal5 is tied to vss and shields the resistors from the top plate on vd.
+* MDET and MREP are three fingers of one row with shared sources, in the same orientation inside one p+ ring.
+* MLOAD and MLD are nine PMOS fingers in three rows of one n-well. The last finger of the top row is MLD.
+* Four metal1 tracks (vref, irep, rf and vd) run between the array and the transistors. The ports vss, rf, vref and irep are on the left edge, and vdd, iload and vd on the right.
+
+Sign-off passes DRC, LVS and extraction on the cell. Note that the extracted netlist leaves each resistor's body as a node of its own, joined to vss only through capacitance.
