@@ -7,8 +7,11 @@ export OMP_NUM_THREADS := 1
 
 CELLS := wurx_detector
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
+CORNERS := tt ss_cold ff_hot sf fs
+TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(CORNERS:%=build/tables/$(device)_%.tsv))
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all views schematics netlists layouts test check save-views clean
+.PHONY: all views schematics netlists layouts tables plots test check save-views clean
 
 all: views
 	./bin/burlix bench wurx_detector_op tt
@@ -31,11 +34,26 @@ build/layout/%.gds: layout/%.tcl design/wurx.tcl layout/extblock.py
 		|| { tail -20 build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-test: views
+# Sweep each device at each corner, one ngspice process per core
+tables:
+	$(MAKE) -j$(CORES) $(TABLES)
+
+build/tables/sg13_lv_nmos_%.tsv: burlix/table.tcl burlix/kit.tcl signoff/wurx.limits.toml
+	./bin/burlix characterise sg13_lv_nmos $*
+
+build/tables/sg13_lv_pmos_%.tsv: burlix/table.tcl burlix/kit.tcl signoff/wurx.limits.toml
+	./bin/burlix characterise sg13_lv_pmos $*
+
+# Draw the table plots kept in doc/plots
+plots: tables
+	./bin/burlix plot sg13_lv_nmos tt doc/plots
+	./bin/burlix plot sg13_lv_pmos tt doc/plots
+
+test: views tables
 	tclsh tests/all.tcl
 
 # Run the own tests, then sign-off, then print what is still open
-check: views
+check: views tables
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/wurx.toml || status=1; \

@@ -61,7 +61,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - Mirrors of gm/ID 8 or less and sub-nanoampere tails can't be sized from tables that end at L = 10 um.
      - medium
      - The tables reach L = 50 um, mirrors are sized by area for 1 % current mismatch, and the canceller tail comes from a current divider.
-     - A table range test and a mirror sizing test. Comes with a later issue, and stays listed (burlix:todo:device_tables, burlix:todo:chain_sizing).
+     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The mirror sizing test comes with the chain sizing in a later issue, and stays listed (burlix:todo:chain_sizing).
    * - 11
      - The supply budget left out the current that sets the comparator threshold.
      - medium

@@ -12,13 +12,15 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 |---|---|
 | `make` | builds the detector's views and runs its operating-point bench at tt |
 | `make views` | builds every schematic, symbol, testbench, netlist and layout under build/ |
+| `make tables` | sweeps both devices at every corner into build/tables, one ngspice process per core |
+| `make plots` | draws the tt table plots into doc/plots (needs gnuplot) |
 | `make test` | builds the views and runs the own tests |
 | `make check` | builds everything from source, runs the own tests and `signoff run signoff/wurx.toml`, then prints signoff/pending |
 | `make save-views` | copies the rebuilt schematics, symbols and testbenches over the committed ones |
 
 The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first. The own tests end with a line of the form `N passed, N failed`.
 
-`bin/burlix` is the command-line entry. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures.
+`bin/burlix` is the command-line entry. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst).
 
 ## Design flow
 
@@ -44,5 +46,6 @@ signoff/wurx.limits.toml is a copy of the locked specification and is never edit
 | KLayout (Python module) | the GDS post-step |
 | signoff | DRC, LVS, extraction and the specification over corners |
 | tclsh 8.6 with tcltest | Burlix and its tests |
+| gnuplot | the table plots |
 
 ngspice's own Tcl module is packaged only for ngspice 44.2, one release behind the ngspice 45 that sign-off uses. Burlix therefore runs ngspice 45 as a separate batch process, which is the nearest served form of that interface, and reads its figures from `name = value` lines.
