@@ -85,7 +85,13 @@ proc ::burlix::design::run_bench {design name corner_name {runs build/runs}} {
         lappend parts [read $channel]
         close $channel
     }
-    set deck [::burlix::ngspice::deck "$name at $corner_name" [::burlix::kit::header $corner] $parts]
+    set header [::burlix::kit::header $corner]
+    if {[dict exists $bench params]} {
+        dict for {param value} [dict get $bench params] {
+            append header "\n.param $param=$value"
+        }
+    }
+    set deck [::burlix::ngspice::deck "$name at $corner_name" $header $parts]
     return [::burlix::ngspice::run [file join $runs $name-$corner_name] $deck \
         [dict get $bench figures] [dict get $design kit]]
 }

@@ -66,15 +66,17 @@ proc detector_op_bench {sizes} {
     dict with sizes {}
     set replica_ua [expr {$finger_current_ua * $replica_fingers}]
     set load_ua [expr {$finger_current_ua * $fingers / $load_ratio}]
-    set sources [list \
-        {VDD vsource {p vdd m 0} {value "{vdd}"}} \
-        {VRF vsource {p source m 0} {value 0}} \
-        {CCOUPLE capa {p source m rf} {value 10p}} \
-        [list VREF vsource {p vref m 0} [list value $vref]] \
-        [list IREP isource {p 0 m irep} [list value ${replica_ua}u]] \
-        [list ILOAD isource {p iload m 0} [list value ${load_ua}u]]]
+    set sources {
+        {VDD vsource {p vdd m 0} {value "{vdd}"}}
+        {VRF vsource {p source m 0} {value 0}}
+        {CCOUPLE capa {p source m rf} {value 10p}}
+        {VREF vsource {p vref m 0} {value "{vref}"}}
+        {IREP isource {p 0 m irep} {value "{irep}"}}
+        {ILOAD isource {p iload m 0} {value "{iload}"}}
+    }
     set pins {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}
-    return [dict create cell wurx_detector sources $sources pins $pins \
+    set params [list vref $vref irep ${replica_ua}u iload ${load_ua}u]
+    return [dict create cell wurx_detector sources $sources pins $pins params $params \
         control bench/wurx_detector_op.ctl \
         figures {idet_ua iload_ua irep_ua idd_ua vgate_v vrep_v vd_v}]
 }
