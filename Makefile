@@ -11,7 +11,12 @@ CORNERS := tt ss_cold ff_hot sf fs
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(CORNERS:%=build/tables/$(device)_%.tsv))
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
+VENV := build/venv
+CACE_VERSION := 2.13.0
+CACE_PYTHON ?= python3
+
 .PHONY: all views schematics netlists layouts tables plots test check save-views clean
+.PHONY: cace-install datasheet
 
 all: views
 	./bin/burlix bench wurx_detector_op tt
@@ -43,6 +48,21 @@ build/tables/sg13_lv_nmos_%.tsv: burlix/table.tcl burlix/kit.tcl signoff/wurx.li
 
 build/tables/sg13_lv_pmos_%.tsv: burlix/table.tcl burlix/kit.tcl signoff/wurx.limits.toml
 	./bin/burlix characterise sg13_lv_pmos $*
+
+# Install CACE into a venv of its own, and say so plainly when it fails
+cace-install: $(VENV)/bin/cace
+
+$(VENV)/bin/cace:
+	@echo "cace: installing CACE $(CACE_VERSION) into $(VENV)"
+	@mkdir -p build
+	@{ $(CACE_PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --disable-pip-version-check cace==$(CACE_VERSION); } \
+		> build/cace-install.log 2>&1 \
+		|| { tail -20 build/cace-install.log; echo "cace: CACE did not install (log in build/cace-install.log)"; rm -rf $(VENV); exit 1; }
+	@echo "cace: installed $$($(VENV)/bin/cace --version)"
+
+# Run the detector's datasheet, or its bench on the plain path where CACE is missing
+datasheet: netlists
+	./bin/burlix datasheet cace/wurx_detector.yaml
 
 # Draw the table plots kept in doc/plots
 plots: tables

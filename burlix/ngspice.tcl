@@ -20,7 +20,9 @@ namespace eval ::burlix::ngspice {
 # Run a deck in its own folder and return its figures
 #
 # The kit's .spiceinit is copied beside the deck, because ngspice reads it
-# from the working folder and loads the OSDI models through it.
+# from the working folder and loads the OSDI models through it. The copy
+# also sets num_threads, because ngspice loads OSDI devices on two OpenMP
+# threads whatever OMP_NUM_THREADS says.
 proc ::burlix::ngspice::run {folder deck figures {kit ihp-sg13g2}} {
     variable program
     set spiceinit [::burlix::kit::spiceinit $kit]
@@ -28,6 +30,9 @@ proc ::burlix::ngspice::run {folder deck figures {kit ihp-sg13g2}} {
     file delete -force $folder
     file mkdir $folder
     file copy $spiceinit [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "\n* one thread for this run\nset num_threads=1"
+    close $channel
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel

@@ -42,10 +42,14 @@ test run-divider {a divider gives the hand-calculated voltage and current} -body
     list [format %.6f [dict get $figures vmid]] [format %.4f [expr {1e6 * [dict get $figures itop_ua]}]]
 } -result {0.300000 30.0000}
 
-test run-folder {the run folder holds the deck, the log and the kit's .spiceinit} -body {
+test run-folder {the run folder holds the deck, the log and the kit's .spiceinit set to one thread} -body {
     set folder [file join $runs divider]
-    list [file exists $folder/deck.sp] [file exists $folder/run.log] [file exists $folder/.spiceinit]
-} -result {1 1 1}
+    set channel [open $folder/.spiceinit]
+    set text [read $channel]
+    close $channel
+    list [file exists $folder/deck.sp] [file exists $folder/run.log] \
+        [string match "*osdi*" $text] [string match "*set num_threads=1*" $text]
+} -result {1 1 1 1}
 
 test run-kit-device {a kit NMOS runs, and its current equals that of its drain source} -body {
     set figures [::burlix::ngspice::run [file join $runs nmos] [case_deck nmos_bias.cir] {id_ua id_source_ua}]

@@ -1,0 +1,462 @@
+# Detector bias and study
+
+namespace eval ::burlix::detector {
+    # Drain voltage of the detector at its operating point
+    variable drain 0.6
+
+    # Gate step of every d2Id/dVg2 sweep and bias search, in V
+    variable step 0.005
+
+    # Carrier of the sensitivity row, peak, in V
+    variable amplitude 0.02
+
+    # Carrier of the 1 GHz comparisons, with 100 points a period
+    variable carrier 1e9
+    variable points 100
+}
+
+# Find the greatest sample of a curve and refine it with a parabola
+#
+# The samples must be evenly spaced. A greatest sample at either end means
+# the curve has no peak inside the sweep, which is an error.
+proc ::burlix::detector::peak {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "burlix: a curve has [llength $xs] x values and [llength $ys] y values"
+    }
+    if {$count < 5} {
+        error "burlix: a curve of $count points is too short to hold a peak"
+    }
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} {
+            error "burlix: '$value' in a curve is not a number"
+        }
+    }
+    set spacing [expr {[lindex $xs 1] - [lindex $xs 0]}]
+    if {$spacing <= 0} {
+        error "burlix: a curve's x values must rise"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set gap [expr {[lindex $xs $k] - [lindex $xs [expr {$k - 1}]]}]
+        if {abs($gap - $spacing) > 1e-6 * abs($spacing)} {
+            error "burlix: a curve's x values are not evenly spaced"
+        }
+    }
+
+    set best 0
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $ys $k] > [lindex $ys $best]} { set best $k }
+    }
+    if {$best == 0 || $best == $count - 1} {
+        set side [expr {$best == 0 ? "first" : "last"}]
+        error "burlix: the curve is greatest at its $side point, so it has no peak inside the sweep"
+    }
+
+    set below [lindex $ys [expr {$best - 1}]]
+    set middle [lindex $ys $best]
+    set above [lindex $ys [expr {$best + 1}]]
+    set curvature [expr {$below - 2 * $middle + $above}]
+    set x [lindex $xs $best]
+    set y $middle
+    if {$curvature < 0} {
+        set x [expr {$x + 0.5 * ($below - $above) / $curvature * $spacing}]
+        set y [expr {$middle - 0.125 * ($below - $above) ** 2 / $curvature}]
+    }
+    return [dict create x $x y $y index $best]
+}
+
+# Fit a parabola to the points around the greatest sample
+#
+# A least-squares fit over several points finds the top of a broad, slightly
+# noisy curve far more steadily than the three points nearest its greatest
+# sample.
+proc ::burlix::detector::fit_peak {xs ys half} {
+    set found [peak $xs $ys]
+    set best [dict get $found index]
+    set first [expr {max(0, $best - $half)}]
+    set last [expr {min([llength $xs] - 1, $best + $half)}]
+    set origin [lindex $xs $best]
+    lassign {0 0 0 0 0 0 0 0} n s1 s2 s3 s4 t0 t1 t2
+    for {set k $first} {$k <= $last} {incr k} {
+        set u [expr {[lindex $xs $k] - $origin}]
+        set y [lindex $ys $k]
+        set n [expr {$n + 1}]
+        set s1 [expr {$s1 + $u}]
+        set s2 [expr {$s2 + $u ** 2}]
+        set s3 [expr {$s3 + $u ** 3}]
+        set s4 [expr {$s4 + $u ** 4}]
+        set t0 [expr {$t0 + $y}]
+        set t1 [expr {$t1 + $u * $y}]
+        set t2 [expr {$t2 + $u * $u * $y}]
+    }
+
+    # Solve the normal equations for y = a + b u + c u^2
+    set det [expr {$n * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
+    if {$det == 0} {
+        error "burlix: the points around the peak do not fix a parabola"
+    }
+    set a [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2) + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
+    set b [expr {($n * ($t1 * $s4 - $t2 * $s3) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
+    set c [expr {($n * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $s3 * $t0) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
+    if {$c >= 0} {
+        error "burlix: the points around the peak bend upwards, so they hold no top"
+    }
+    set u [expr {-$b / (2 * $c)}]
+    if {$u < [lindex $xs $first] - $origin || $u > [lindex $xs $last] - $origin} {
+        error "burlix: the fitted top lies outside the points it was fitted to"
+    }
+    return [dict create x [expr {$origin + $u}] y [expr {$a + $b * $u + $c * $u * $u}] index $best]
+}
+
+# Second derivative of sampled currents, on the inner points
+proc ::burlix::detector::second_derivative {xs ys} {
+    set spacing [expr {[lindex $xs 1] - [lindex $xs 0]}]
+    set inner {}
+    set values {}
+    for {set k 1} {$k < [llength $xs] - 1} {incr k} {
+        lappend inner [lindex $xs $k]
+        lappend values [expr {([lindex $ys [expr {$k - 1}]] - 2 * [lindex $ys $k]
+            + [lindex $ys [expr {$k + 1}]]) / ($spacing * $spacing)}]
+    }
+    return [list $inner $values]
+}
+
+# Peak of d2Id/dVg2 from a table, for a device of width w and length l
+proc ::burlix::detector::table_peak {table w l {vds ""}} {
+    variable drain
+    if {$vds eq ""} { set vds $drain }
+    set step [dict get $table vgs_step]
+    set xs {}
+    set ys {}
+    for {set k 1} {$k < [dict get $table count] - 1} {incr k} {
+        set vgs [expr {$k * $step}]
+        lappend xs $vgs
+        lappend ys [::burlix::table::lookup $table d2id $l $vds $vgs]
+    }
+    set found [peak $xs $ys]
+    set vgs [dict get $found x]
+    set current [expr {$w * [::burlix::table::lookup $table id_w $l $vds $vgs]}]
+    return [dict create vgs $vgs current $current d2 [expr {$w * [dict get $found y]}]]
+}
+
+# Width that puts a current on the peak at length l
+proc ::burlix::detector::table_width {table l current {vds ""}} {
+    set unit [table_peak $table 1.0 $l $vds]
+    return [expr {$current / [dict get $unit current]}]
+}
+
+# Sweep the gate of one device and find its peak
+#
+# This refines a table's peak on the device itself, for fingers narrower or
+# wider than the table's.
+proc ::burlix::detector::sweep_peak {device w l ng corner folder {vds ""}} {
+    variable drain
+    variable step
+    if {$vds eq ""} { set vds $drain }
+    set lines [list "vd d 0 $vds" "vg g 0 0" "XM1 d g 0 0 $device w=${w}u l=${l}u ng=$ng m=1" \
+        ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control \
+        "dc vg 0.1 0.9 $step" "let id = -i(vd)" "wrdata sweep.txt id" "echo swept = 1" .endc]
+    set deck [::burlix::ngspice::deck "peak $device $w/$l" [::burlix::kit::header $corner] [list [join $lines \n]]]
+    ::burlix::ngspice::run $folder $deck {swept}
+    lassign [read_pairs [file join $folder sweep.txt]] xs ids
+    return [curve_peak $xs $ids]
+}
+
+# Peak of a swept current, with the current at the peak
+proc ::burlix::detector::curve_peak {xs ids} {
+    lassign [second_derivative $xs $ids] inner d2
+    set found [peak $inner $d2]
+    set vgs [dict get $found x]
+    return [dict create vgs $vgs d2 [dict get $found y] current [interpolate $xs $ids $vgs]]
+}
+
+proc ::burlix::detector::interpolate {xs ys x} {
+    for {set k 0} {$k < [llength $xs] - 1} {incr k} {
+        set a [lindex $xs $k]
+        set b [lindex $xs [expr {$k + 1}]]
+        if {$x >= $a && $x <= $b} {
+            set ya [lindex $ys $k]
+            set yb [lindex $ys [expr {$k + 1}]]
+            if {$ya > 0 && $yb > 0} {
+                return [expr {exp(log($ya) + ($x - $a) / ($b - $a) * (log($yb) - log($ya)))}]
+            }
+            return [expr {$ya + ($x - $a) / ($b - $a) * ($yb - $ya)}]
+        }
+    }
+    error "burlix: $x lies outside the swept range"
+}
+
+# Read the x and y columns that wrdata wrote
+proc ::burlix::detector::read_pairs {path} {
+    if {![file readable $path]} {
+        error "burlix: the run wrote no $path"
+    }
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    set xs {}
+    set ys {}
+    foreach line [split $text \n] {
+        set row [regexp -inline -all {\S+} $line]
+        if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]]
+            || ![string is double -strict [lindex $row 1]]} {
+            error "burlix: $path has an unreadable line '$line'"
+        }
+        lappend xs [lindex $row 0]
+        lappend ys [lindex $row 1]
+    }
+    if {[llength $xs] == 0} {
+        error "burlix: $path is empty"
+    }
+    return [list $xs $ys]
+}
+
+# Rectified current, nqs_ratio and noise of one device at its peak
+#
+# The carrier drives one copy of the device at +A and another at -A, and a
+# third sees the bias alone. Half the sum of the first two holds the even
+# orders only, so the capacitive drain current, a thousand times the
+# rectified current at 1 GHz, cancels sample by sample before it is
+# averaged over whole periods. A single copy gave 3.1 nA against 2.63 nA
+# for a 0.6/8 um device at 100 points a period, and the pair 2.63 nA from
+# 20 points a period up.
+proc ::burlix::detector::device_step {device w l ng vgs corner folder {band {10 20e3}}} {
+    variable drain
+    variable amplitude
+    variable carrier
+    variable points
+    # Let the RF model settle for 50 periods
+    # Its internal charge nodes start far from their steady state, and a
+    # 0.6/8 um device needed about 20 ns to reach it.
+    set period [expr {1.0 / $carrier}]
+    set tstep [expr {$period / $points}]
+    set settle [expr {50 * $period}]
+    set finish [expr {60 * $period}]
+    set lines [list "vgp gp 0 dc $vgs sin($vgs $amplitude $carrier)" \
+        "vgn gn 0 dc $vgs sin($vgs -$amplitude $carrier)" "vg0 g0 0 dc $vgs"]
+    set measures {}
+    foreach mode {0 1} {
+        foreach side {p n 0} {
+            set name d$side$mode
+            lappend lines "v$name $name 0 $drain" \
+                "XM$name $name g$side 0 0 $device w=${w}u l=${l}u ng=$ng m=1 rfmode=$mode"
+            lappend measures "meas tran avg_$name avg i(v$name) from=$settle to=$finish"
+        }
+        lappend measures "let step$mode = avg_d0$mode - (avg_dp$mode + avg_dn$mode) / 2" \
+            "let dc$mode = -avg_d0$mode" "echo step$mode = \$&step$mode" "echo dc$mode = \$&dc$mode"
+    }
+    lappend lines ".options reltol=1e-5 abstol=1e-12 vntol=1e-9" .control "option numdgt=12" \
+        "tran $tstep $finish 0 $tstep" {*}$measures .endc
+    set header [::burlix::kit::header $corner]
+    set deck [::burlix::ngspice::deck "step $device $w/$l" $header [list [join $lines \n]]]
+    set figures [::burlix::ngspice::run $folder $deck {step0 step1 dc0 dc1}]
+    set step_qs [dict get $figures step0]
+    set step_rf [dict get $figures step1]
+    if {$step_qs <= 0} {
+        error "burlix: $device $w/$l rectifies no current at $vgs V ($step_qs A)"
+    }
+    if {abs([dict get $figures dc1] / [dict get $figures dc0] - 1) > 1e-3} {
+        error "burlix: the RF model of $device $w/$l has not settled ([dict get $figures dc1] A against [dict get $figures dc0] A)"
+    }
+
+    # Integrate the drain noise over the baseband
+    # The drain current is read through a noiseless CCVS, because ngspice
+    # takes only a voltage as the output of a noise analysis.
+    lassign $band low high
+    set lines [list "vg g 0 dc $vgs ac 1" "vd d 0 $drain" "XM1 d g 0 0 $device w=${w}u l=${l}u ng=$ng m=1" \
+        "hsense sense 0 vd 1" "rsense sense 0 1meg" .control \
+        "noise v(sense) vg dec 50 $low $high" \
+        "setplot noise2" "let noise_rms = onoise_total" "echo noise_rms = \$&noise_rms" .endc]
+    set deck [::burlix::ngspice::deck "noise $device $w/$l" $header [list [join $lines \n]]]
+    set noise [::burlix::ngspice::run $folder-noise $deck {noise_rms}]
+    return [dict create step $step_qs step_rf $step_rf nqs_ratio [expr {$step_rf / $step_qs}] \
+        current [dict get $figures dc0] current_rf [dict get $figures dc1] noise [dict get $noise noise_rms]]
+}
+
+# Read a text file
+proc ::burlix::detector::slurp {path} {
+    if {![file readable $path]} {
+        error "burlix: $path can't be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Ports of a cell, in the order of its .subckt line
+proc ::burlix::detector::ports {netlist cell} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $netlist -> ports]} {
+        error "burlix: the netlist has no subcircuit $cell"
+    }
+    return [regexp -inline -all {\S+} [regsub -all {\s+\S+=\S+} $ports {}]]
+}
+
+# Instance of the detector cell with its ports on the given nets
+proc ::burlix::detector::instance {name netlist nets} {
+    set pins {}
+    foreach port [ports $netlist wurx_detector] {
+        if {![dict exists $nets $port]} {
+            error "burlix: no net given for port $port of wurx_detector"
+        }
+        lappend pins [dict get $nets $port]
+    }
+    return "$name [join $pins] wurx_detector"
+}
+
+# Turn every NMOS of a netlist to the kit's RF model
+proc ::burlix::detector::rf_model {netlist} {
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^x\S*\s.*\ssg13_lv_nmos(\s|$)} $line]} {
+            append line " rfmode=1"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Sweep the detector cell's gate with its drain held
+#
+# The load's gate is tied to vdd, which turns it off, and vref sits at the
+# drain voltage, so the drain source carries the detector's current alone.
+# A load input left open instead stalled the sweep's convergence.
+proc ::burlix::detector::cell_sweep {header netlist sizes folder} {
+    variable drain
+    variable step
+    set nets {vdd vdd vss 0 rf rf vref vd irep irep iload iload vd vd}
+    set replica [expr {1e-6 * [dict get $sizes finger_current_ua] * [dict get $sizes replica_fingers]}]
+    set lines [list "vsupply vdd 0 {vdd}" "vdrain vd 0 $drain" "vgate rf 0 dc 0.45" \
+        "ireplica 0 irep $replica" "vload iload 0 {vdd}" [instance x1 $netlist $nets] \
+        ".options reltol=1e-7 abstol=1e-13 vntol=1e-9" .control \
+        "dc vgate 0.2 0.8 $step" "let idet = -i(vdrain)" "wrdata sweep.txt idet" "echo swept = 1" .endc]
+    set deck [::burlix::ngspice::deck "detector sweep" $header [list $netlist [join $lines \n]]]
+    ::burlix::ngspice::run $folder $deck {swept}
+    lassign [read_pairs [file join $folder sweep.txt]] xs ids
+    set found [curve_peak $xs $ids]
+    dict set found xs $xs
+    dict set found ids $ids
+    return $found
+}
+
+# Gate voltage that the cell's own replica makes
+proc ::burlix::detector::cell_bias {header netlist sizes current folder} {
+    variable drain
+    set replica [expr {$current * [dict get $sizes replica_fingers] / [dict get $sizes fingers]}]
+    set load [expr {$current / [dict get $sizes load_ratio]}]
+    set nets {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}
+    set lines [list "vsupply vdd 0 {vdd}" "vreference vref 0 $drain" "vsource source 0 0" \
+        "ccouple source rf 10p" "ireplica 0 irep $replica" "iload iload 0 $load" \
+        [instance x1 $netlist $nets] ".options reltol=1e-7 abstol=1e-13 vntol=1e-9" .control op \
+        "let vgate = v(rf)" "let vdrain = v(vd)" "echo vgate = \$&vgate" "echo vdrain = \$&vdrain" .endc]
+    set deck [::burlix::ngspice::deck "detector bias" $header [list $netlist [join $lines \n]]]
+    set figures [::burlix::ngspice::run $folder $deck {vgate vdrain}]
+    dict set figures irep $replica
+    dict set figures iload $load
+    return $figures
+}
+
+# Rectified current of the cell at a staircase of gate biases
+#
+# Two copies of the cell see the carrier at +A and -A on each bias, and a
+# third the bias alone, all with their drains held. Half the sum of the first
+# two average drain currents less the third's is the rectified current. The
+# third copy cancels what every copy shares: each bias step drives the slow
+# nodes of the extracted resistors, whose coupling capacitance to the drain
+# carried up to 0.8 nA when the DC sweep served as the baseline. Each bias
+# settles for two periods after a 100 ps edge and is averaged over ten,
+# because five left the curve ragged by 2 pA against a rectified current
+# that changes by about 10 pA near its top.
+proc ::burlix::detector::cell_search {header netlist sizes biases frequency points folder} {
+    variable drain
+    variable amplitude
+    set period [expr {1.0 / $frequency}]
+    set tstep [expr {$period / $points}]
+    set window [expr {12 * $period}]
+    set edge [expr {min(100e-12, 0.1 * $period)}]
+    set replica [expr {1e-6 * [dict get $sizes finger_current_ua] * [dict get $sizes replica_fingers]}]
+
+    # Build the bias staircase
+    set pwl [list 0 [lindex $biases 0]]
+    set k 0
+    foreach bias $biases {
+        if {$k > 0} {
+            lappend pwl [expr {$k * $window}] [lindex $biases [expr {$k - 1}]] \
+                [expr {$k * $window + $edge}] $bias
+        }
+        incr k
+    }
+    set finish [expr {[llength $biases] * $window}]
+
+    set lines [list "vsupply vdd 0 {vdd}" "vbias bias 0 pwl([join $pwl])" \
+        "vplus rfp bias sin(0 $amplitude $frequency)" "vminus rfn bias sin(0 -$amplitude $frequency)"]
+    lappend lines "vzero rfz bias 0"
+    foreach side {p n z} {
+        lappend lines "vdrain$side vd$side 0 $drain" "ireplica$side 0 irep$side $replica" \
+            "vload$side iload$side 0 {vdd}" \
+            [instance x$side $netlist [list vdd vdd vss 0 rf rf$side vref vd$side irep irep$side \
+                iload iload$side vd vd$side]]
+    }
+    lappend lines ".options reltol=1e-5 abstol=1e-12 vntol=1e-9 klu" .control \
+        "tran $tstep $finish 0 $tstep"
+    set names {}
+    foreach bias $biases k [lsearch -all $biases *] {
+        set from [expr {$k * $window + 2 * $period}]
+        set to [expr {($k + 1) * $window}]
+        lappend lines "meas tran plus$k avg i(vdrainp) from=$from to=$to" \
+            "meas tran minus$k avg i(vdrainn) from=$from to=$to" \
+            "meas tran zero$k avg i(vdrainz) from=$from to=$to" \
+            "let rectified$k = zero$k - (plus$k + minus$k) / 2" \
+            "echo rectified$k = \$&rectified$k"
+        lappend names rectified$k
+    }
+    lappend lines .endc
+    set deck [::burlix::ngspice::deck "detector search" $header [list $netlist [join $lines \n]]]
+    set figures [::burlix::ngspice::run $folder $deck $names]
+    set steps {}
+    foreach name $names { lappend steps [dict get $figures $name] }
+    return $steps
+}
+
+# Prove the detector's bias against a transient search
+#
+# steps_off is the distance, in sweep steps, from the gate voltage that the
+# cell's replica makes to the bias of the largest rectified current. The
+# distance from the peak of the d2Id/dVg2 sweep is printed beside it.
+proc ::burlix::detector::detbias {header netlist sizes folder {reach 4}} {
+    variable step
+    variable carrier
+    variable points
+    set sweep [cell_sweep $header $netlist $sizes $folder/sweep]
+    set bias [cell_bias $header $netlist $sizes [dict get $sweep current] $folder/bias]
+
+    # Centre the search on the sweep's peak, on the sweep's own points
+    set xs [dict get $sweep xs]
+    set centre 0
+    for {set k 0} {$k < [llength $xs]} {incr k} {
+        if {abs([lindex $xs $k] - [dict get $sweep vgs]) < abs([lindex $xs $centre] - [dict get $sweep vgs])} {
+            set centre $k
+        }
+    }
+    set first [expr {$centre - $reach}]
+    set last [expr {$centre + $reach}]
+    if {$first < 0 || $last >= [llength $xs]} {
+        error "burlix: the d2Id/dVg2 peak at [dict get $sweep vgs] V lies too near the end of the sweep"
+    }
+    set biases [lrange $xs $first $last]
+    set rectified [cell_search $header $netlist $sizes $biases $carrier $points $folder/search]
+    set best [fit_peak $biases $rectified 3]
+
+    set search [dict get $best x]
+    return [dict create \
+        steps_off [expr {abs([dict get $bias vgate] - $search) / $step}] \
+        sweep_steps_off [expr {abs([dict get $sweep vgs] - $search) / $step}] \
+        vgate_v [dict get $bias vgate] \
+        vpeak_sweep_v [dict get $sweep vgs] \
+        vpeak_search_v $search \
+        step_na [expr {1e9 * [dict get $best y]}] \
+        idet_ua [expr {1e6 * [dict get $sweep current]}] \
+        irep_ua [expr {1e6 * [dict get $bias irep]}] \
+        vd_v [dict get $bias vdrain] \
+        biases $biases rectified $rectified]
+}
