@@ -16,12 +16,18 @@ CACE_VERSION := 2.13.0
 CACE_PYTHON ?= python3
 
 .PHONY: all views schematics netlists layouts tables plots test check save-views clean
-.PHONY: cace-install datasheet
+.PHONY: cace-install datasheet study save-study
 
 all: views
 	./bin/burlix bench wurx_detector_op tt
 
-views: netlists layouts
+BIAS := build/design/detector_bias.tcl
+
+views: netlists layouts $(BIAS)
+
+# Derive the detector's bias at every corner
+$(BIAS): design/wurx.tcl design/detector.tcl burlix/detector.tcl burlix/design.tcl
+	./bin/burlix bias
 
 schematics:
 	./bin/burlix views build
@@ -64,6 +70,16 @@ $(VENV)/bin/cace:
 datasheet: netlists
 	./bin/burlix datasheet cace/wurx_detector.yaml
 
+# Study the detector's size at tt
+study: tables
+	./bin/burlix study
+
+# Copy the study's choice, table and plot over the committed ones
+save-study: study
+	cp build/study/detector.tcl design/
+	cp build/study/detector_study_table.rst doc/
+	cp build/study/detector_study.png doc/plots/
+
 # Draw the table plots kept in doc/plots
 plots: tables
 	./bin/burlix plot sg13_lv_nmos tt doc/plots
@@ -73,7 +89,7 @@ test: views tables
 	tclsh tests/all.tcl
 
 # Run the own tests, then sign-off, then print what is still open
-check: views tables
+check: views tables study
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/wurx.toml || status=1; \

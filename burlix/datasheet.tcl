@@ -334,12 +334,9 @@ proc ::burlix::datasheet::testbench {design name variables corners {views build}
     set control [join [linsert $lines [lindex $ends 0] {*}$results] \n]
 
     # Gather the netlist lines of the code block
-    set code [list ".include $corners/CACE{corner}.spice" ".param vdd=CACE{vdd}"]
-    if {[dict exists $bench params]} {
-        dict for {param value} [dict get $bench params] {
-            lappend code ".param $param=$value"
-        }
-    }
+    # The bench's parameters follow the bias law of each corner, so they sit
+    # in the bench's own corner sections.
+    set code [list ".include $corners/$name/CACE{corner}.spice" ".param vdd=CACE{vdd}"]
     lappend code ".include CACE{DUT_path}" $control
     set value [string map {\\ \\\\ \{ \\\{ \} \\\} \" \\\"} [join $code \n]]
     return "[string trimright $schematic]\nC {code.sym} -400 300 0 0 {name=CACE only_toplevel=false value=\"$value\"}\n"
@@ -371,12 +368,20 @@ proc ::burlix::datasheet::prepare {design sheet {views build}} {
         error "burlix: the datasheet's pins are not the ports of $cell ([join $ports {, }])"
     }
 
-    # Write the corner sections, leaving the supply to the datasheet
+    # Write each bench's corner sections, leaving the supply to the datasheet
     set templates [folder $sheet templates]
     set corner_folder [file join $templates corners]
-    foreach corner $limits {
-        set lines [lsearch -all -inline -not -glob [split [::burlix::kit::header $corner] \n] {.param vdd=*}]
-        write_file [file join $corner_folder [dict get $corner name].spice] "[join $lines \n]\n"
+    dict for {template variables} [templates $sheet] {
+        set bench [file rootname $template]
+        if {![dict exists $design benches $bench]} continue
+        foreach corner $limits {
+            set name [dict get $corner name]
+            set lines [lsearch -all -inline -not -glob [split [::burlix::kit::header $corner] \n] {.param vdd=*}]
+            dict for {param value} [::burlix::design::bench_params $design $bench $name] {
+                lappend lines ".param $param=$value"
+            }
+            write_file [file join $corner_folder $bench $name.spice] "[join $lines \n]\n"
+        }
     }
 
     set written {}

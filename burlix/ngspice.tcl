@@ -83,14 +83,15 @@ proc ::burlix::ngspice::first_failure {text fallback} {
 
 # Read name = value lines
 #
-# Every name asked for must appear exactly once with a finite number.
+# Every name asked for must appear exactly once with a finite number. The
+# at= or from= and to= fields that meas prints after the value are allowed.
 # A line that starts with such a name but does not read as one is an error.
 proc ::burlix::ngspice::figures {text names} {
     set result {}
     foreach line [split $text \n] {
         if {![regexp {^\s*([^\s=]+)} $line -> name]} continue
         if {$name ni $names} continue
-        if {![regexp {^\s*\S+\s*=\s*(\S+)\s*$} $line -> value]} {
+        if {![regexp {^\s*[^\s=]+\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$} $line -> value]} {
             error "burlix: garbled line '[string trim $line]'"
         }
         if {![string is double -strict $value] || [string match -nocase *nan* $value]

@@ -26,7 +26,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - With a current-source load the drain step does not depend on the bias current and grows towards weak inversion, so a detector at a quarter of its peak current gave a larger step than one at the peak.
      - high
      - The drain works into an rppd transimpedance resistor that sets the output resistance. The detbias search measures the rectified current with the drain held by a DC source. The fault biases the detector on the low-current side, where d2Id/dVg2 is a quarter of its peak.
-     - wurx_detector is drawn with the transimpedance resistor, and its operating-point test checks the drain against the resistor's share of the current. The detbias row at every corner and the detector_bias_quarter fault come with a later issue, and stay listed (wurx:spec:detector_bias, wurx:faults:detector_bias_quarter).
+     - wurx_detector is drawn with the transimpedance resistor, and its operating-point test checks the drain against the resistor's share of the current. The detbias bench holds the drain with a DC source and meets detector_bias at every corner on the extracted cell, and the fault's detbias entry is caught. Its pattern entry waits for the pattern bench and stays listed (wurx:faults:detector_bias_quarter).
    * - 4
      - The no-carrier run counted only rising edges after the valid time, so a receiver whose data rose during the ramp and stayed high scored no wakes.
      - high
@@ -46,7 +46,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - The kit's default MOS model is quasi-static, so a comparison of the chain at 1 GHz and at 10 MHz could not fail.
      - medium
      - The carrier bench compares rfmode=1 with rfmode=0 at 1 GHz (nqs_ratio) on the detector cell, and the detector study states the 1 GHz loss.
-     - The carrier bench and the detector study. Comes with a later issue, and stays listed (wurx:spec:carrier_ratio, burlix:todo:detector_length_study).
+     - The carrier bench prints nqs_ratio at tt on the extracted cell, and the detector study (doc/detector_study.rst) measures it for every candidate. No candidate loses rectification at 1 GHz, and the study notes why the kit's RF model overstates the ratio of narrow fingers.
    * - 8
      - The curvature at the true derivative peak is far below the assumed value, the gated loop removes part of the step before data rises, and at ff_hot the step fell below a threshold that grew with temperature.
      - high
@@ -71,4 +71,42 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - The whole pattern at 1 GHz takes hours a corner and could not be resumed.
      - medium
      - The long form runs bit by bit and can be resumed, and stays pending until its measured cost per bit decides. Sign-off rests on the short form and the carrier bench.
-     - The pattern_long_report row and the carrier bench. Comes with a later issue, and stays listed (burlix:todo:pattern_long_report, wurx:spec:carrier_ratio).
+     - The carrier bench meets carrier_ratio at every corner at the short-form carrier of 2 MHz. The long form comes with the pattern bench in a later issue, and stays listed (burlix:todo:pattern_long_report).
+
+Second review
+-------------
+
+A second reading of the plan found six more cases. The table gives the finding of each and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - While data is high the integrator holds, and nothing sets the direction of the loop capacitor's droop. A carrier of 100 ms lets the baseline creep past the threshold, so data stays high after the carrier ends.
+     - While data is high the loop capacitor bleeds towards the largest load current, faster than its worst leakage. The bleed enters the droop budget, and a long-carrier run proves the release.
+     - The canceller is not built yet. The rule is part of burlix:todo:cell_canceller.
+   * - 2
+     - A PTAT threshold rises with temperature while the chain's step falls, so the threshold that holds at ff_hot leaves no noise margin at ss_cold.
+     - The threshold current follows the chain's step, and the budget gets a lower bound of 4 sigma offset, half the hysteresis, droop and peak noise.
+     - The bias cell and the chain are not built yet. The rules are part of burlix:todo:cell_bias and burlix:todo:chain_sizing. The detector's step, measured at every corner by detbias, runs from 1.37 nA at ff_hot to 2.65 nA at ss_cold.
+   * - 3
+     - steps_off compared two maxima that both come from sweeping the gate, so a detector biased off its peak by its replica still read 0.
+     - steps_off is taken from the gate voltage that the extracted cell's replica makes at the bias law's current, and the sweep step is fixed at 5 mV.
+     - Fixed. The detbias bench measures from the replica's gate, and detector_bias_quarter_detbias fails detector_bias.
+   * - 4
+     - A coupling capacitor of 100 pF at rf settles through the 500 kOhm feed in 50 us, so the detector's current is still rising when the loop starts holding, and data sticks high.
+     - The largest coupling capacitance at rf is stated, its settling through the feed enters the 200 us budget, and every bench that powers up uses it.
+     - The power-up bench is not built yet, and the rule is part of burlix:todo:bench_powerup. The detector's benches use 10 pF, with which the drain took tens of microseconds to settle after a carrier started.
+   * - 5
+     - No mismatch sample receives a carrier, so a deaf sample passes the no-carrier row.
+     - The 40 seeds of the no-carrier row also receive a one and a zero at 20 mV from 200 us after power-up, in a row of the project's own.
+     - The no-carrier bench is not built yet, and the rule is part of burlix:todo:bench_falsewake.
+   * - 6
+     - A tenth-of-the-step ripple limit at the detector's output forces a short-form carrier near 40 MHz, which breaks the pattern bench's time.
+     - The limit applies at the chain's output, after the chain has filtered the ripple.
+     - The rule moves to the chain. At 2 MHz the ripple at vd is about four times the step (carrier bench, ripple_mv), and the rule is part of burlix:todo:bench_pattern. Without CREP the short form also lost 7 % of the step to the replica's own rectification, which CREP removes.

@@ -107,6 +107,35 @@ proc drop {x y net} {
     lappend taps $net $x
 }
 
+# Join the units of a capacitor row on both plates
+proc join_units {x1 y1 x2 y2 units} {
+    set pitch [expr {($x2 - $x1 + 0.6) / $units}]
+    set mid [expr {($y1 + $y2) / 2.0}]
+    for {set unit 1} {$unit < $units} {incr unit} {
+        set gap [expr {$x1 + $unit * $pitch}]
+        rect m5 [expr {$gap - 0.6}] $y1 $gap $y2
+        rect m6 [expr {$gap - 1.9}] [expr {$mid - 1.0}] [expr {$gap + 1.3}] [expr {$mid + 1.0}]
+    }
+}
+
+# Bring the top plate of a capacitor row to its track
+# The via stack sits above the first unit rather than beside the row, because
+# the row already spans the width of the cell.
+proc top_plate {x1 x2 y2 units net} {
+    global track taps
+    set x [expr {$x1 + ($x2 - $x1 + 0.6) / $units / 2.0 - 0.3}]
+    set y [expr {$y2 + 1.0}]
+    box values [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x - 0.82}] [expr {$y - 0.82}]
+    magic::gencell sg13g2::via ${net}_stack metalbot metal2 metaltop metal6
+    lassign [bounds ${net}_stack] sx1 sy1 sx2 sy2
+    set x [expr {($sx1 + $sx2) / 2.0}]
+    set y [expr {($sy1 + $sy2) / 2.0}]
+    rect m6 $sx1 [expr {$y2 - 1.4}] $sx2 $y
+    riser $x [expr {$y - 0.3}] [expr {$track($net) + 0.15}]
+    via1 $x $track($net)
+    lappend taps $net $x
+}
+
 proc build {} {
     global detector outdir yt track taps
 
@@ -118,6 +147,7 @@ proc build {} {
     set rfeed [device RFEED]
     set rt [device RT]
     set cbyp [device CBYP]
+    set crep [device CREP]
 
     set det_l [dict get $mdet l]
     set det_w [expr {[dict get $mdet w] / [dict get $mdet ng]}]
@@ -152,6 +182,9 @@ proc build {} {
     set cap_w [dict get $cbyp w]
     set cap_l [dict get $cbyp l]
     set caps [dict get $cbyp m]
+    set replica_cap_w [dict get $crep w]
+    set replica_cap_l [dict get $crep l]
+    set replica_caps [dict get $crep m]
 
     # Start from an empty top cell
     if {[file exists wurx_detector.mag]} {
@@ -181,7 +214,6 @@ proc build {} {
     }
     set channel_top [expr {$track(vd) + $half_track + 0.28}]
     set cell_x1 [expr {$rx1 - 0.45}]
-    set cell_x2 $rx2
 
     # Place the detector and replica in one row
     say "placing detector and replica ($nf fingers of $det_w/$det_l um)"
@@ -202,22 +234,20 @@ proc build {} {
     shift pmos [expr {$rx2 - 3.6 - $x2}] [expr {$channel_top - $y1}]
     lassign [ring pmos] px1 py1 px2 py2
 
-    # Place the bypass capacitor over the array
-    say "placing $caps cap_cmim units of $cap_w x $cap_l um over the array"
+    # Place the replica and bypass capacitors in one row over the array
+    # The row is wider than the array, so it starts at the left edge of the
+    # cell and the cell grows to the right. The replica units go first to lie
+    # under the irep track.
+    say "placing $replica_caps replica and $caps bypass cap_cmim units over the array"
+    magic::gencell sg13g2::cap_cmim crep w $replica_cap_w l $replica_cap_l nx $replica_caps ny 1
+    lassign [bounds crep] x1 y1 x2 y2
+    shift crep [expr {$cell_x1 - $x1}] [expr {($ry1 + $ry2 - $y2 - $y1) / 2.0}]
+    lassign [bounds crep] qx1 qy1 qx2 qy2
     magic::gencell sg13g2::cap_cmim cbyp w $cap_w l $cap_l nx $caps ny 1
     lassign [bounds cbyp] x1 y1 x2 y2
-    shift cbyp [expr {$rx1 + 1.0 - $x1}] [expr {($ry1 + $ry2 - $y2 - $y1) / 2.0}]
+    shift cbyp [expr {$qx2 + 0.6 - $x1}] [expr {($ry1 + $ry2 - $y2 - $y1) / 2.0}]
     lassign [bounds cbyp] cx1 cy1 cx2 cy2
-    set cap_mid [expr {($cy1 + $cy2) / 2.0}]
-
-    # Place the top plate via stack beside the bottom plate
-    set stack_x [expr {$cx2 + 2.3}]
-    box values [expr {$stack_x - 0.82}] [expr {$cap_mid - 0.82}] \
-        [expr {$stack_x - 0.82}] [expr {$cap_mid - 0.82}]
-    magic::gencell sg13g2::via topstack metalbot metal2 metaltop metal6
-    lassign [bounds topstack] x1 y1 x2 y2
-    set stack_x [expr {($x1 + $x2) / 2.0}]
-    set stack_y [expr {($y1 + $y2) / 2.0}]
+    set cell_x2 [expr {max($rx2, $cx2)}]
 
     say "routing"
     set taps {}
@@ -309,27 +339,25 @@ proc build {} {
     rect m1 $iload_x1 [expr {$iload_y - $half_track}] $cell_x2 [expr {$iload_y + $half_track}]
 
     # Join the capacitor units
-    set pitch [expr {($cx2 - $cx1 + 0.6) / $caps}]
-    for {set unit 1} {$unit < $caps} {incr unit} {
-        set gap [expr {$cx1 + $unit * $pitch}]
-        rect m5 [expr {$gap - 0.6}] $cy1 $gap $cy2
-        rect m6 [expr {$gap - 1.9}] [expr {$cap_mid - 1.0}] [expr {$gap + 1.3}] [expr {$cap_mid + 1.0}]
-    }
+    join_units $qx1 $qy1 $qx2 $qy2 $replica_caps
+    join_units $cx1 $cy1 $cx2 $cy2 $caps
+    rect m5 $qx2 [expr {max($qy1, $cy1)}] $cx1 [expr {min($qy2, $cy2)}]
 
-    # Tie the top plate to its track
-    rect m6 [expr {$cx2 - 1.4}] [expr {$cap_mid - 1.0}] [expr {$stack_x + 0.82}] [expr {$cap_mid + 1.0}]
-    riser $stack_x [expr {$stack_y - 0.3}] [expr {$track(vd) + 0.15}]
-    via1 $stack_x $track(vd)
-    lappend taps vd $stack_x
+    # Tie the top plates to their tracks
+    top_plate $qx1 $qx2 $qy2 $replica_caps irep
+    top_plate $cx1 $cx2 $cy2 $caps vd
 
     # Tie the bottom plate to the array ring
-    foreach y [list [expr {$cy1 + 3.0}] $cap_mid [expr {$cy2 - 3.0}]] {
-        set x [expr {$rx1 - 0.25}]
+    # Via4 must keep 0.81 um from the MIM (MIM.i), so the ties sit on tabs of
+    # the bottom plate just below and above the row rather than under it.
+    set x [expr {$rx1 - 0.25}]
+    set tie_y [expr {$qy1 - 0.5}]
+    foreach {y edge} [list $tie_y $qy1 [expr {$qy2 + 0.5}] $qy2] {
         rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$rx1 + 0.26}] [expr {$y + 0.2}]
         foreach layer {m2 m3 m4} {
             rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
-        rect m5 [expr {$x - 0.2}] [expr {$y - 0.5}] [expr {$cx1 + 1.0}] [expr {$y + 0.5}]
+        rect m5 [expr {$x - 0.2}] [expr {min($y - 0.2, $edge)}] [expr {$x + 0.2}] [expr {max($y + 0.2, $edge)}]
         foreach layer {via1 via2 via3 via4} {
             rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         }
@@ -354,7 +382,7 @@ proc build {} {
 
     # Label the ports
     say "labelling ports"
-    label_port vss $cell_x1 [expr {$cap_mid - 0.2}] [expr {$rx1 - 0.05}] [expr {$cap_mid + 0.2}]
+    label_port vss $cell_x1 [expr {$tie_y - 0.2}] [expr {$rx1 - 0.05}] [expr {$tie_y + 0.2}]
     foreach net {rf vref irep} {
         label_port $net $cell_x1 [expr {$track($net) - $half_track}] \
             [expr {$cell_x1 + 0.4}] [expr {$track($net) + $half_track}]

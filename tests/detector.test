@@ -4,6 +4,7 @@ namespace import -force tcltest::*
 
 set design [::burlix::design::load design/wurx.tcl]
 set sizes [::burlix::design::detector_sizes $design]
+set law [::burlix::design::bias tt]
 if {[catch {::burlix::design::run_bench $design wurx_detector_op tt build/tests/runs} figures]} {
     puts "tests: the detector bench failed: $figures"
     set figures {}
@@ -12,7 +13,7 @@ puts "tests: detector at tt: $figures"
 
 # Compare with the hand calculation
 test detector-current {the detector carries the replica current times the finger ratio} -body {
-    set replica_ua [expr {[dict get $sizes finger_current_ua] * [dict get $sizes replica_fingers]}]
+    set replica_ua [expr {1e6 * [dict get $law replica]}]
     set hand_ua [expr {$replica_ua * [dict get $sizes fingers] / [dict get $sizes replica_fingers]}]
     set error [expr {[dict get $figures idet_ua] / $hand_ua - 1}]
     puts "tests: detector current [format %.4f [dict get $figures idet_ua]] uA, hand [format %.4f $hand_ua] uA"
@@ -20,7 +21,7 @@ test detector-current {the detector carries the replica current times the finger
 } -result 1
 
 test detector-load {the load carries its input current times the load ratio} -body {
-    set input_ua [expr {[dict get $sizes finger_current_ua] * [dict get $sizes fingers] / [dict get $sizes load_ratio]}]
+    set input_ua [expr {1e6 * [dict get $law detector] / [dict get $sizes load_ratio]}]
     set hand_ua [expr {$input_ua * [dict get $sizes load_ratio]}]
     expr {abs([dict get $figures iload_ua] / $hand_ua - 1) < 0.03}
 } -result 1
@@ -38,11 +39,11 @@ test detector-gate {the gate takes the replica's voltage, with no current in the
     expr {abs([dict get $figures vgate_v] - [dict get $figures vrep_v]) < 1e-4}
 } -result 1
 
-test detector-peak {the gate sits within 5 mV of the swept d2Id/dVg2 peak} -body {
-    expr {abs([dict get $figures vgate_v] - [dict get $sizes peak_vgs]) < 5e-3}
+test detector-peak {the replica puts the gate within 1 mV of the bias law's gate voltage} -body {
+    expr {abs([dict get $figures vgate_v] - [dict get $law vgs]) < 1e-3}
 } -result 1
 
 test detector-supply {the supply carries the load and its diode input} -body {
-    set input_ua [expr {[dict get $sizes finger_current_ua] * [dict get $sizes fingers] / [dict get $sizes load_ratio]}]
+    set input_ua [expr {1e6 * [dict get $law detector] / [dict get $sizes load_ratio]}]
     expr {abs([dict get $figures idd_ua] - [dict get $figures iload_ua] - $input_ua) < 0.01 * $input_ua}
 } -result 1

@@ -21,10 +21,15 @@ test figures-read {name = value lines are read, other lines ignored} -body {
     ::burlix::ngspice::figures "Circuit: x\nidet_ua = 0.625\n  vd_v   =  5.9e-01\nNote: done" {idet_ua vd_v}
 } -result {idet_ua 0.625 vd_v 0.59}
 
+test figures-measure {the fields that meas prints after a value are allowed} -body {
+    ::burlix::ngspice::figures "top   =  6.06e-01 at=  1.1e-05\nlevel = 5.9e-01 from= 1e-06 to= 2e-06" {top level}
+} -result {top 0.606 level 0.59}
+
 foreach {name text message} {
     missing   "idet_ua = 0.625"                {*no value for vd_v*}
     garbled   "idet_ua = 0.625\nvd_v 0.59"     {*garbled line 'vd_v 0.59'*}
     trailing  "idet_ua = 0.625\nvd_v = 0.59 V" {*garbled line*}
+    field     "idet_ua = 0.625\nvd_v = 0.59 at" {*garbled line*}
     word      "idet_ua = 0.625\nvd_v = high"   {*vd_v is not a number*}
     nan       "idet_ua = 0.625\nvd_v = nan"    {*vd_v is not a number*}
     infinite  "idet_ua = inf\nvd_v = 0.59"     {*idet_ua is not a number*}

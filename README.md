@@ -2,7 +2,7 @@
 
 Burlix is a gm/ID sizing tool written in Tcl for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). It sizes a block from the design choices you give it, writes the block's xschem schematics, symbols and testbenches, draws its layout with Magic, and runs its benches in ngspice.
 
-Its first design is `wurx`, the baseband of a microwatt wake-up receiver. A square-law NMOS detector biased at the peak of d2Id/dVg2 rectifies the carrier, a gain chain with a current-mode offset canceller amplifies the envelope, and a comparator with hysteresis turns it into bits. So far the detector cell, `wurx_detector`, is built. Its sizes are provisional until the detector study replaces them (see doc/wurx_detector.rst).
+Its first design is `wurx`, the baseband of a microwatt wake-up receiver. A square-law NMOS detector biased at the peak of d2Id/dVg2 rectifies the carrier, a gain chain with a current-mode offset canceller amplifies the envelope, and a comparator with hysteresis turns it into bits. So far the detector cell, `wurx_detector`, is built and signed off at the cell level (doc/wurx_detector.rst), with its size from the detector study (doc/detector_study.rst).
 
 ## Use
 
@@ -13,6 +13,10 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 | `make` | builds the detector's views and runs its operating-point bench at tt |
 | `make views` | builds every schematic, symbol, testbench, netlist and layout under build/ |
 | `make tables` | sweeps both devices at every corner into build/tables, one ngspice process per core |
+| `make study` | runs the detector study at tt into build/study |
+| `make save-study` | copies the study's choice, table and plot over the committed ones |
+| `make cace-install` | installs CACE into a venv under build/ |
+| `make datasheet` | runs the detector's CACE datasheet at every corner (see cace/README.md) |
 | `make plots` | draws the tt table plots into doc/plots (needs gnuplot) |
 | `make test` | builds the views and runs the own tests |
 | `make check` | builds everything from source, runs the own tests and `signoff run signoff/wurx.toml`, then prints signoff/pending |
@@ -20,13 +24,15 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 
 The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first. The own tests end with a line of the form `N passed, N failed`.
 
-`bin/burlix` is the command-line entry. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst).
+`bin/burlix` is the command-line entry. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix detbias ff_hot` and `bin/burlix carrier ff_hot` run the detector's bias proof and carrier bench on the schematic, or on another netlist with `--netlist FILE`. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst).
 
 ## Design flow
 
-design/wurx.tcl holds the design choices: the detector's sizes, the cell's devices and the benches. `bin/burlix views` writes the schematics and symbols to build/xschem and the testbenches to build/bench. The committed copies in xschem/ and bench/ must equal the rebuilt ones, which sign-off checks, so after a change of design you run `make save-views` and commit the result.
+design/wurx.tcl holds the design choices: the detector's sizes, the cell's devices and the benches. design/detector.tcl holds the detector study's choice of size, and `make views` derives the detector's bias at every corner from both into build/design/detector_bias.tcl. `bin/burlix views` writes the schematics and symbols to build/xschem and the testbenches to build/bench. The committed copies in xschem/ and bench/ must equal the rebuilt ones, which sign-off checks, so after a change of design you run `make save-views` and commit the result.
 
 xschem netlists every schematic in batch through its Tcl interface. A bench runs on the plain path: Burlix writes a deck from the kit's corner sections, the testbench netlist and the bench's control script in bench/, and runs it in a folder of its own under build/runs with the kit's .spiceinit beside it.
+
+Sign-off runs the detector's own benches through `bin/burlix detbias` and `bin/burlix carrier`, which read the corner, the model header and the extracted netlist from sign-off's variables.
 
 The leaf-cell layouts are drawn by the Magic Tcl scripts in layout/ with the kit's device generators. Magic leaves the EXTBlock layer (111/0) out of its GDS, so layout/extblock.py adds it over every rppd body before sign-off reads the file.
 
@@ -45,6 +51,7 @@ signoff/wurx.limits.toml is a copy of the locked specification and is never edit
 | Magic | leaf-cell layout with the kit's device generators |
 | KLayout (Python module) | the GDS post-step |
 | signoff | DRC, LVS, extraction and the specification over corners |
+| CACE 2.13 | block datasheets, in a venv under build/ |
 | tclsh 8.6 with tcltest | Burlix and its tests |
 | gnuplot | the table plots |
 
