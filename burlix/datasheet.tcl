@@ -284,15 +284,6 @@ proc ::burlix::datasheet::figures {design bench} {
     return [[dict get $figure_sets $bench] $design]
 }
 
-proc ::burlix::datasheet::read_text {path hint} {
-    if {![file readable $path]} {
-        error "burlix: $path is missing$hint"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Derive the CACE form of a bench
 #
@@ -306,8 +297,8 @@ proc ::burlix::datasheet::testbench {design name variables corners {views build}
         error "burlix: the datasheet names a template for '$name', which is not a bench of the design"
     }
     set bench [dict get $benches $name]
-    set schematic [read_text [file join $views bench $name.sch] " (make views builds it)"]
-    set control [read_text [dict get $bench control] ""]
+    set schematic [::burlix::read_text [file join $views bench $name.sch] " (make views builds it)"]
+    set control [::burlix::read_text [dict get $bench control] ""]
     set expressions [figures $design $name]
 
     # Add the results file to the control block
@@ -342,12 +333,6 @@ proc ::burlix::datasheet::testbench {design name variables corners {views build}
     return "[string trimright $schematic]\nC {code.sym} -400 300 0 0 {name=CACE only_toplevel=false value=\"$value\"}\n"
 }
 
-proc ::burlix::datasheet::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Write the CACE testbenches and corner sections into the templates folder
 proc ::burlix::datasheet::prepare {design sheet {views build}} {
@@ -380,14 +365,14 @@ proc ::burlix::datasheet::prepare {design sheet {views build}} {
             dict for {param value} [::burlix::design::bench_params $design $bench $name] {
                 lappend lines ".param $param=$value"
             }
-            write_file [file join $corner_folder $bench $name.spice] "[join $lines \n]\n"
+            ::burlix::write_text [file join $corner_folder $bench $name.spice] "[join $lines \n]\n"
         }
     }
 
     set written {}
     dict for {template variables} [templates $sheet] {
         set path [file join $templates $template]
-        write_file $path [testbench $design [file rootname $template] $variables $corner_folder $views]
+        ::burlix::write_text $path [testbench $design [file rootname $template] $variables $corner_folder $views]
         lappend written $path
     }
     return $written
@@ -502,7 +487,7 @@ proc ::burlix::datasheet::read_results {sheet run {parameters {}}} {
 }
 
 proc ::burlix::datasheet::run_corner {path} {
-    set text [read_text $path ""]
+    set text [::burlix::read_text $path ""]
     if {![regexp -line {^corner: '?([A-Za-z0-9_]+)'?\s*$} $text -> corner]} {
         error "burlix: $path names no corner"
     }
@@ -514,7 +499,7 @@ proc ::burlix::datasheet::read_row {path variables} {
     if {![file readable $path]} {
         error "burlix: results file $path is missing"
     }
-    set rows [lsearch -all -inline -not -regexp [split [read_text $path ""] \n] {^\s*$}]
+    set rows [lsearch -all -inline -not -regexp [split [::burlix::read_text $path ""] \n] {^\s*$}]
     if {[llength $rows] != 1} {
         error "burlix: results file $path holds [llength $rows] rows, not one"
     }

@@ -278,16 +278,6 @@ proc ::burlix::detector::device_step {device w l ng vgs corner folder {band {10 
         current [dict get $figures dc0] current_rf [dict get $figures dc1] noise [dict get $noise noise_rms]]
 }
 
-# Read a text file
-proc ::burlix::detector::slurp {path} {
-    if {![file readable $path]} {
-        error "burlix: $path can't be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Ports of a cell, in the order of its .subckt line
 proc ::burlix::detector::ports {netlist cell} {

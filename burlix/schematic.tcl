@@ -108,7 +108,7 @@ proc ::burlix::schematic::write_schematic {path title ports devices {instances {
         }
         incr x [expr {2 * $pitch}]
     }
-    write_file $path [join $lines \n]
+    ::burlix::write_text $path "[join $lines \n]\n"
 }
 
 # Lay out the pins of a cell symbol
@@ -156,16 +156,10 @@ proc ::burlix::schematic::write_symbol {path title ports} {
     lappend lines "T {@symname} -60 [expr {-$half - 25}] 0 0 0.3 0.3 {}"
     lappend lines "T {@name} -60 [expr {$half + 5}] 0 0 0.3 0.3 {}"
     lappend lines "T {$title} -60 [expr {$half + 30}] 0 0 0.15 0.15 {}"
-    write_file $path [join $lines \n]
+    ::burlix::write_text $path "[join $lines \n]\n"
     return $positions
 }
 
-proc ::burlix::schematic::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # Netlist a schematic with xschem
 #

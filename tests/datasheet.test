@@ -16,16 +16,9 @@ proc write_text {path text} {
     return $path
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Write a variant of the small datasheet, rooted at the project
 proc small_sheet {name {changes {}}} {
-    set text [read_text [file join $::cases datasheet_small.yaml]]
+    set text [::burlix::read_text [file join $::cases datasheet_small.yaml]]
     set text [string map [concat [list "root: ../.." "root: [pwd]"] $changes] $text]
     return [write_text [file join $::scratch $name.yaml] $text]
 }
@@ -148,8 +141,8 @@ foreach {name changes message} {
 # Derive the CACE testbench
 test prepare-keeps-bench {the CACE testbench is the generated testbench and one code block} -body {
     set path [lindex [::burlix::datasheet::prepare $design [::burlix::datasheet::load [small_sheet prepare]]] 0]
-    set bench [split [string trimright [read_text build/bench/wurx_detector_op.sch]] \n]
-    set derived [split [string trimright [read_text $path]] \n]
+    set bench [split [string trimright [::burlix::read_text build/bench/wurx_detector_op.sch]] \n]
+    set derived [split [string trimright [::burlix::read_text $path]] \n]
     set added [join [lrange $derived [llength $bench] end] \n]
     puts "tests: [file tail $path] adds [llength [split $added \n]] lines to the generated testbench"
     list [expr {[lrange $derived 0 [llength $bench]-1] eq $bench}] [llength [regexp -all -inline -line {^C } $added]] \
@@ -158,20 +151,22 @@ test prepare-keeps-bench {the CACE testbench is the generated testbench and one 
 
 test prepare-control {the code block holds the bench's control script and the results file} -body {
     set path [lindex [::burlix::datasheet::prepare $design [::burlix::datasheet::load [small_sheet control]]] 0]
-    set added [read_text $path]
+    set added [::burlix::read_text $path]
     set missing {}
-    foreach line [split [string trim [read_text bench/wurx_detector_op.ctl]] \n] {
+    foreach line [split [string trim [::burlix::read_text bench/wurx_detector_op.ctl]] \n] {
         if {[string first $line $added] < 0} { lappend missing $line }
     }
     list $missing [string match {*echo $&cace_idet $&cace_idet_error 0 $&cace_vd > CACE\\\{simpath\\\}/CACE\\\{filename\\\}_CACE\\\{N\\\}.data*} $added]
 } -result {{} 1}
 
-test prepare-corner-sections {a corner section is the kit header without the supply} -body {
+test prepare-corner-sections {a corner section is the kit header without the supply, with the bench's bias} -body {
+    file delete -force build/tests/cace/templates/corners
     ::burlix::datasheet::prepare $design [::burlix::datasheet::load [small_sheet sections]]
-    set text [read_text build/tests/cace/templates/corners/ss_cold.spice]
+    set text [::burlix::read_text build/tests/cace/templates/corners/wurx_detector_op/ss_cold.spice]
+    set replica [dict get [::burlix::design::bias ss_cold] replica]
     list [string match {*.lib cornerMOSlv.lib mos_ss*} $text] [string match {*.temp -40*} $text] \
-        [string match {*.param vdd*} $text]
-} -result {1 1 0}
+        [string match {*.param vdd*} $text] [string match "*.param irep=$replica*" $text]
+} -result {1 1 0 1}
 
 foreach {name changes message} {
     corners  {"ff_hot, " ""}                                              {*corners (tt, ss_cold, sf, fs) are not those of signoff/wurx.limits.toml*}

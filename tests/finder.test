@@ -137,7 +137,7 @@ test finder-device-step {a 0.6/8 um NMOS rectifies (A^2/4) d2Id/dVg2 at 1 GHz wi
 } -result 1
 
 test finder-cell-step {the cell's transient search rectifies (A^2/4) d2Id/dVg2 at its peak within 5 %} -body {
-    set netlist [::burlix::detector::slurp build/netlist/wurx_detector.spice]
+    set netlist [::burlix::read_text build/netlist/wurx_detector.spice]
     set header [::burlix::kit::header $tt]
     set law [::burlix::design::bias tt]
     set sweep [::burlix::detector::cell_sweep $header $netlist $law $runs/finder-cell-sweep]

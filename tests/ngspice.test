@@ -3,10 +3,7 @@
 namespace import -force tcltest::*
 
 proc case_text {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::burlix::read_text [file join $::cases $name]]
 }
 
 proc case_deck {name} {
