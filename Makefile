@@ -67,7 +67,7 @@ $(VENV)/bin/cace:
 	@echo "cace: installed $$($(VENV)/bin/cace --version)"
 
 # Run the detector's datasheet, or its bench on the plain path where CACE is missing
-datasheet: netlists
+datasheet: netlists $(BIAS)
 	./bin/burlix datasheet cace/wurx_detector.yaml
 
 # Study the detector's size at tt

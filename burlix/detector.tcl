@@ -359,10 +359,7 @@ proc ::burlix::detector::cell_bias {header netlist sizes bias folder} {
         [instance x1 $netlist $nets] ".options reltol=1e-7 abstol=1e-13 vntol=1e-9" .control op \
         "let vgate = v(rf)" "let vdrain = v(vd)" "echo vgate = \$&vgate" "echo vdrain = \$&vdrain" .endc]
     set deck [::burlix::ngspice::deck "detector bias" $header [list $netlist [join $lines \n]]]
-    set figures [::burlix::ngspice::run $folder $deck {vgate vdrain}]
-    dict set figures irep $replica
-    dict set figures iload $load
-    return $figures
+    return [::burlix::ngspice::run $folder $deck {vgate vdrain}]
 }
 
 # Rectified current of the cell at a staircase of gate biases
