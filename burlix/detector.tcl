@@ -32,7 +32,7 @@ proc ::burlix::detector::peak {xs ys} {
         error "burlix: a curve of $count points is too short to hold a peak"
     }
     foreach value [concat $xs $ys] {
-        if {![string is double -strict $value]} {
+        if {![::burlix::ngspice::finite $value]} {
             error "burlix: '$value' in a curve is not a number"
         }
     }
@@ -193,27 +193,8 @@ proc ::burlix::detector::interpolate {xs ys x} {
 
 # Read the x and y columns that wrdata wrote
 proc ::burlix::detector::read_pairs {path} {
-    if {![file readable $path]} {
-        error "burlix: the run wrote no $path"
-    }
-    set channel [open $path]
-    set text [string trim [read $channel]]
-    close $channel
-    set xs {}
-    set ys {}
-    foreach line [split $text \n] {
-        set row [regexp -inline -all {\S+} $line]
-        if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]]
-            || ![string is double -strict [lindex $row 1]]} {
-            error "burlix: $path has an unreadable line '$line'"
-        }
-        lappend xs [lindex $row 0]
-        lappend ys [lindex $row 1]
-    }
-    if {[llength $xs] == 0} {
-        error "burlix: $path is empty"
-    }
-    return [list $xs $ys]
+    set rows [::burlix::ngspice::read_wrdata $path 2]
+    return [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
 }
 
 # Rectified current, nqs_ratio and noise of one device at its peak

@@ -94,8 +94,7 @@ proc ::burlix::ngspice::figures {text names} {
         if {![regexp {^\s*[^\s=]+\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$} $line -> value]} {
             error "burlix: garbled line '[string trim $line]'"
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+        if {![finite $value]} {
             error "burlix: $name is not a number in '[string trim $line]'"
         }
         if {[dict exists $result $name]} {
@@ -125,4 +124,41 @@ proc ::burlix::ngspice::deck {title header parts} {
     }
     lappend lines .end
     return [join $lines \n]
+}
+
+# Read the columns that wrdata wrote
+#
+# Every row must hold the given number of values, each a number. With
+# wr_vecnames set, the first line names the vectors and is skipped.
+proc ::burlix::ngspice::read_wrdata {path columns {named 0}} {
+    if {![file readable $path]} {
+        error "burlix: the run wrote no $path"
+    }
+    set lines [split [string trim [::burlix::read_text $path]] \n]
+    if {$named} {
+        set lines [lrange $lines 1 end]
+    }
+    set rows {}
+    foreach line $lines {
+        set row [regexp -inline -all {\S+} $line]
+        if {[llength $row] != $columns} {
+            error "burlix: $path has a row of [llength $row] values, not $columns"
+        }
+        foreach value $row {
+            if {![finite $value]} {
+                error "burlix: $path holds '$value', which is not a number"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "burlix: $path holds no rows"
+    }
+    return $rows
+}
+
+# Tell a finite number from a word, NaN or infinity, which Tcl reads as doubles
+proc ::burlix::ngspice::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+        && ![string match -nocase *inf* $value]}]
 }

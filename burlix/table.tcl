@@ -86,7 +86,7 @@ proc ::burlix::table::characterise {device corner folder {runs build/runs}} {
     if {[dict get $figures points] != [llength $drains] * [vgs_count]} {
         error "burlix: $run swept [dict get $figures points] points, not [expr {[llength $drains] * [vgs_count]}]"
     }
-    set rows [read_sweep [file join $run sweep.txt] [expr {1 + [llength $vectors]}]]
+    set rows [::burlix::ngspice::read_wrdata [file join $run sweep.txt] [expr {1 + [llength $vectors]}] 1]
 
     # Split the sweep into curves and write the table
     set curves {}
@@ -118,24 +118,6 @@ proc ::burlix::table::vgs_count {} {
     return [expr {int(round($vgs_max / $vgs_step)) + 1}]
 }
 
-# Read the columns that wrdata wrote
-proc ::burlix::table::read_sweep {path columns} {
-    if {![file readable $path]} {
-        error "burlix: the sweep wrote no $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set row [regexp -inline -all {\S+} $line]
-        if {[llength $row] != $columns} {
-            error "burlix: $path has a row of [llength $row] columns, not $columns"
-        }
-        lappend rows $row
-    }
-    return $rows
-}
 
 # Add the derived quantities to one curve
 #

@@ -52,6 +52,7 @@ test finder-falling {a falling curve has no peak} -body {
 
 foreach {name xs ys message} {
     garbled {0 1 2 3 4} {1 2 x 2 1}         {*'x' in a curve is not a number*}
+    nan     {0 1 2 3 4} {1 2 NaN 2 1}       {*'NaN' in a curve is not a number*}
     lengths {0 1 2 3 4} {1 2 3 2}           {*5 x values and 4 y values*}
     short   {0 1 2 3}   {1 2 2 1}           {*too short to hold a peak*}
     spacing {0 1 2 4 5} {1 2 3 2 1}         {*not evenly spaced*}

@@ -110,3 +110,19 @@ R1 a 0 1k
 R2 a 0 2k
 
 .end}
+
+# Read wrdata columns
+test wrdata-named {a named wrdata file is read without its header} -body {
+    ::burlix::ngspice::read_wrdata [file join $::cases wrdata_named.txt] 2 1
+} -result {{0.0 1.0e-9} {0.005 1.2e-9}}
+
+foreach {name file message} {
+    columns wrdata_short.txt   {*a row of 3 values, not 2*}
+    garbled wrdata_garbled.txt {*'nan', which is not a number*}
+    empty   wrdata_empty.txt   {*holds no rows*}
+    missing wrdata_none.txt    {*wrote no*}
+} {
+    test wrdata-$name "a $name wrdata file is refused" -body [list \
+        ::burlix::ngspice::read_wrdata [file join $::cases $file] 2] \
+        -returnCodes error -match glob -result $message
+}
