@@ -6,6 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OMP_NUM_THREADS := 1
 
 CELLS := wurx_detector
+DESIGN := $(wildcard design/wurx/*.tcl)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 CORNERS := tt ss_cold ff_hot sf fs
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(CORNERS:%=build/tables/$(device)_%.tsv))
@@ -26,7 +27,7 @@ BIAS := build/design/detector_bias.tcl
 views: netlists layouts $(BIAS)
 
 # Derive the detector's bias at every corner
-$(BIAS): design/wurx.tcl design/detector.tcl burlix/detector.tcl burlix/design.tcl
+$(BIAS): $(DESIGN) burlix/peak.tcl burlix/design.tcl signoff/wurx.limits.toml
 	./bin/burlix bias
 
 schematics:
@@ -38,7 +39,7 @@ netlists: schematics
 layouts: $(LAYOUTS)
 
 # Draw a leaf cell and add the resistor marker Magic leaves out
-build/layout/%.gds: layout/%.tcl design/wurx.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl $(DESIGN) layout/extblock.py
 	@echo "layout: drawing $*"
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
@@ -76,7 +77,7 @@ study: tables
 
 # Copy the study's choice, table and plot over the committed ones
 save-study: study
-	cp build/study/detector.tcl design/
+	cp build/study/detector_size.tcl design/wurx/
 	cp build/study/detector_study_table.rst doc/
 	cp build/study/detector_study.png doc/plots/
 
@@ -85,7 +86,7 @@ plots: tables
 	./bin/burlix plot sg13_lv_nmos tt doc/plots
 	./bin/burlix plot sg13_lv_pmos tt doc/plots
 
-test: views tables
+test: views tables cace-install
 	tclsh tests/all.tcl
 
 # Run the own tests, then sign-off, then print what is still open

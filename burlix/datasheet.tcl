@@ -3,9 +3,6 @@
 namespace eval ::burlix::datasheet {
     variable program build/venv/bin/cace
 
-    # Columns of the CACE results file, by bench
-    variable figure_sets {wurx_detector_op detector_op_figures}
-
     # Units a limit may carry, with their scale to SI
     variable scales {{} 1 % 1e-2 V 1 mV 1e-3 uV 1e-6 A 1 mA 1e-3 uA 1e-6 nA 1e-9}
 
@@ -257,33 +254,13 @@ proc ::burlix::datasheet::templates {sheet} {
     return $templates
 }
 
-# Results of the detector's operating-point bench
-#
-# Each is an ngspice expression of the figures that the bench's control
-# script computes, in SI units as CACE expects.
-proc ::burlix::datasheet::detector_op_figures {design} {
-    set sizes [::burlix::design::detector_sizes $design]
-    set finger_ratio [expr {double([dict get $sizes fingers]) / [dict get $sizes replica_fingers]}]
-    set load_ratio [dict get $sizes load_ratio]
-    return [dict create \
-        idet {1e-6 * idet_ua} \
-        idet_error "idet_ua / ($finger_ratio * irep_ua) - 1" \
-        iload {1e-6 * iload_ua} \
-        iload_error "iload_ua / ($load_ratio * (idd_ua - iload_ua)) - 1" \
-        vgate vgate_v \
-        vgate_offset {vgate_v - vrep_v} \
-        vd vd_v \
-        vd_offset {vd_v - v(vref)}]
-}
-
+# Results of a bench for CACE, as ngspice expressions of its figures
 proc ::burlix::datasheet::figures {design bench} {
-    variable figure_sets
-    if {![dict exists $figure_sets $bench]} {
+    if {![dict exists $design benches $bench results]} {
         error "burlix: no CACE results are defined for the bench '$bench'"
     }
-    return [[dict get $figure_sets $bench] $design]
+    return [dict get $design benches $bench results]
 }
-
 
 # Derive the CACE form of a bench
 #

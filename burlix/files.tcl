@@ -1,4 +1,4 @@
-# File helpers
+# File and value helpers
 
 namespace eval ::burlix {}
 
@@ -19,4 +19,19 @@ proc ::burlix::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# Read a decimal number given by a user, refusing it by name
+#
+# Tcl's own test would take 0x10 as 16 and NaN or Inf as doubles, so only
+# plain decimal notation is accepted.
+proc ::burlix::decimal {name value} {
+    if {![is_decimal $value]} {
+        error "burlix: $name '$value' is not a decimal number"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::burlix::is_decimal {value} {
+    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
 }

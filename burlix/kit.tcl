@@ -2,11 +2,13 @@
 
 namespace eval ::burlix::kit {
     variable known {ihp-sg13g2}
+    variable active ""
 }
 
 # Return the kit's folder, refusing a kit that is not installed here
-proc ::burlix::kit::root {{name ihp-sg13g2}} {
+proc ::burlix::kit::root {{name ""}} {
     variable known
+    if {$name eq ""} { set name [active] }
     if {$name ni $known} {
         error "burlix: unknown kit '$name' (this project knows [join $known {, }])"
     }
@@ -20,7 +22,23 @@ proc ::burlix::kit::root {{name ihp-sg13g2}} {
     return $dir
 }
 
-proc ::burlix::kit::spiceinit {{name ihp-sg13g2}} {
+# Choose the kit that every later run uses
+proc ::burlix::kit::use {name} {
+    variable active
+    root $name
+    set active $name
+    return $name
+}
+
+proc ::burlix::kit::active {} {
+    variable active
+    if {$active eq ""} {
+        error "burlix: no kit is chosen yet (a design or limits file names it)"
+    }
+    return $active
+}
+
+proc ::burlix::kit::spiceinit {{name ""}} {
     set path [file join [root $name] libs.tech ngspice .spiceinit]
     if {![file readable $path]} {
         error "burlix: the kit's .spiceinit is missing ($path)"
@@ -28,8 +46,35 @@ proc ::burlix::kit::spiceinit {{name ihp-sg13g2}} {
     return $path
 }
 
-proc ::burlix::kit::models {{name ihp-sg13g2}} {
+proc ::burlix::kit::models {{name ""}} {
     return [file join [root $name] libs.tech ngspice models]
+}
+
+# Read the kit that a limits file names
+#
+# The kit line must come before the first table, as TOML places top-level
+# keys, and must be given exactly once.
+proc ::burlix::kit::limits_kit {path} {
+    if {![file readable $path]} {
+        error "burlix: limits file $path can't be read"
+    }
+    set found {}
+    set number 0
+    foreach line [split [::burlix::read_text $path] \n] {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $text]} break
+        if {[regexp {^kit\s*=\s*(.*)$} $text -> value]} {
+            if {![regexp {^"([^"]+)"$} $value -> name]} {
+                error "burlix: $path:$number: unreadable kit '$value'"
+            }
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        error "burlix: $path names [expr {[llength $found] ? "[llength $found] kits" : "no kit"}], not one"
+    }
+    return [lindex $found 0]
 }
 
 # Read the corners of a limits file

@@ -19,23 +19,25 @@ namespace eval ::burlix::ngspice {
 
 # Run a deck in its own folder and return its figures
 #
-# The kit's .spiceinit is copied beside the deck, because ngspice reads it
-# from the working folder and loads the OSDI models through it. The copy
-# also sets num_threads, because ngspice loads OSDI devices on two OpenMP
-# threads whatever OMP_NUM_THREADS says.
-proc ::burlix::ngspice::run {folder deck figures {kit ihp-sg13g2}} {
+# ngspice reads .spiceinit from the working folder, so the kit's copy goes
+# beside the deck. The copy also sets num_threads, because ngspice loads OSDI
+# devices on two OpenMP threads whatever OMP_NUM_THREADS says.
+proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
     variable program
+    if {$kit eq ""} { set kit [::burlix::kit::active] }
     set spiceinit [::burlix::kit::spiceinit $kit]
+    if {[auto_execok $program] eq ""} {
+        error "burlix: the simulator '$program' is not installed"
+    }
 
+    # Write the run folder
     file delete -force $folder
     file mkdir $folder
     file copy $spiceinit [file join $folder .spiceinit]
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "\n* one thread for this run\nset num_threads=1"
     close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
+    ::burlix::write_text [file join $folder deck.sp] "$deck\n"
 
     # Pin one thread and the kit for this run only
     set saved [array get ::env]
@@ -48,14 +50,12 @@ proc ::burlix::ngspice::run {folder deck figures {kit ihp-sg13g2}} {
     array unset ::env
     array set ::env $saved
 
+    # Read the log
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "burlix: ngspice left no log in $folder ($message)"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-
+    set text [::burlix::read_text $log]
     if {$status} {
         error "burlix: ngspice failed in $folder: [first_failure $text $message]"
     }

@@ -79,29 +79,3 @@ proc ::burlix::plot::draw {device corner tables folder work} {
     }
     return $written
 }
-
-# Draw the detector study
-proc ::burlix::plot::study {table folder} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "burlix: gnuplot is not installed, so no plot can be drawn"
-    }
-    if {![file readable $table]} {
-        error "burlix: $table is missing (make study writes it)"
-    }
-    file mkdir $folder
-    set png [file join $folder detector_study.png]
-    set script [list "set terminal pngcairo size 640,440 font ',10' noenhanced" "set output '$png'" \
-        "set grid" "set key left top" "set logscale x" "set xrange \[0.3:15\]" "set offsets 0, 0, graph 0.1, 0" \
-        "set title 'Detector study at tt, 20 mV carrier, noise 10 Hz to 20 kHz'" \
-        "set xlabel 'L (um)'" "set ylabel 'rectified step over drain noise'" \
-        "plot '$table' every ::1 using 2:(\$10 == 1 ? \$9 : 1/0):(sprintf('%g/%g', \$1, \$2)) with labels point pt 7 offset 0,1 title 'within the budget', \\" \
-        "     '$table' every ::1 using 2:(\$10 == 0 ? \$9 : 1/0):(sprintf('%g/%g', \$1, \$2)) with labels point pt 6 offset 0,-1 title 'over the budget'"]
-    set path [file join $folder detector_study.gp]
-    set channel [open $path w]
-    puts $channel [join $script \n]
-    close $channel
-    if {[catch {exec gnuplot $path 2>@1} message]} {
-        error "burlix: gnuplot failed on $path: $message"
-    }
-    return $png
-}

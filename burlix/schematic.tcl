@@ -24,8 +24,29 @@ proc ::burlix::schematic::metres {microns} {
     return [format %.6ge-6 $microns]
 }
 
+# Refuse a device size that is not a positive number
+proc ::burlix::schematic::positive {name params keys {counts {}}} {
+    foreach key [concat $keys $counts] {
+        if {![dict exists $params $key]} {
+            error "burlix: $name has no $key"
+        }
+        set value [dict get $params $key]
+        if {![::burlix::ngspice::finite $value] || $value <= 0} {
+            error "burlix: $name has $key = $value, which is not a positive size"
+        }
+        if {$key in $counts && ![string is integer -strict $value]} {
+            error "burlix: $name has $key = $value, which is not a whole count"
+        }
+    }
+}
+
 # Build the attribute text of one device
 proc ::burlix::schematic::attributes {name kind params} {
+    switch -- $kind {
+        nmos - pmos { positive $name $params {w l} ng }
+        rppd { positive $name $params {w l} }
+        cap_cmim { positive $name $params {w l} m }
+    }
     switch -- $kind {
         nmos - pmos {
             set model [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -167,7 +188,13 @@ proc ::burlix::schematic::write_symbol {path title ports} {
 # the undo buffer in memory, or some exit without a netlist. The kit's
 # xschemrc reads PDK, so it is set here for the run.
 proc ::burlix::schematic::netlist {schematic outdir libraries {subckt 1}} {
-    set kit ihp-sg13g2
+    if {![file readable $schematic]} {
+        error "burlix: schematic $schematic is missing"
+    }
+    if {[auto_execok xschem] eq ""} {
+        error "burlix: xschem is not installed"
+    }
+    set kit [::burlix::kit::active]
     set rcfile [file join [::burlix::kit::root $kit] libs.tech xschem xschemrc]
     file mkdir [file join $::env(HOME) .xschem]
     file mkdir $outdir

@@ -351,6 +351,9 @@ proc ::burlix::table::at_length {table quantity l vds vgs} {
 # The ratios gm/ID, gm/gds and fT are formed from the interpolated quantities
 # they are made of.
 proc ::burlix::table::lookup {table quantity l vds vgs} {
+    set l [::burlix::decimal L $l]
+    set vds [::burlix::decimal VDS $vds]
+    set vgs [::burlix::decimal VGS $vgs]
     bracket [dict get $table drains] $vds "VDS"
     bracket [list 0 [dict get $table vgs_last]] $vgs "VGS"
     switch -- $quantity {
@@ -395,6 +398,7 @@ proc ::burlix::table::gmid_curve {table l vds} {
 # at the lowest gate voltages. The search therefore runs down from strong
 # inversion and takes the first crossing, which is the one on the usable side.
 proc ::burlix::table::vgs_at_gmid {table l vds gmid} {
+    set gmid [::burlix::decimal gm/ID $gmid]
     set values [gmid_curve $table $l $vds]
     set step [dict get $table vgs_step]
     for {set k [expr {[llength $values] - 1}]} {$k > 0} {incr k -1} {

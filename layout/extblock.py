@@ -1,5 +1,6 @@
 """Add EXTBlock over the rppd resistors of a Magic GDS."""
 
+import os
 import sys
 
 import klayout.db as db
@@ -17,6 +18,8 @@ def main(arguments):
     if len(arguments) != 1:
         sys.exit("usage: extblock.py CELL.gds")
     path = arguments[0]
+    if not os.path.isfile(path):
+        sys.exit(f"extblock: {path} is missing")
 
     layout = db.Layout()
     layout.read(path)

@@ -1,7 +1,7 @@
 # wurx detector layout
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root design wurx.tcl]
+source [file join $root design wurx detector.tcl]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
@@ -11,12 +11,12 @@ proc say {message} {
 }
 
 proc device {name} {
-    foreach entry [dict get [detector_cell $::detector] devices] {
+    foreach entry [dict get [::wurx::detector::cell $::wurx::detector::sizes] devices] {
         if {[lindex $entry 0] eq $name} {
             return [lindex $entry 3]
         }
     }
-    error "no device $name in detector_cell"
+    error "no device $name in the detector cell"
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -137,7 +137,7 @@ proc top_plate {x1 x2 y2 units net} {
 }
 
 proc build {} {
-    global detector outdir yt track taps
+    global outdir yt track taps
 
     # Read the sizes
     set mdet [device MDET]
@@ -173,7 +173,7 @@ proc build {} {
         error "$pmos_fingers load fingers do not fill $pmos_columns columns"
     }
 
-    set segment_l [dict get $detector segment_l]
+    set segment_l [dict get $::wurx::detector::sizes segment_l]
     set resistor_w [dict get $rfeed w]
     set feed_segments [expr {round([dict get $rfeed l] / $segment_l)}]
     set rt_segments [expr {round([dict get $rt l] / $segment_l)}]

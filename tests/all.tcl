@@ -10,15 +10,30 @@ file mkdir build/tests/tmp
 tcltest::configure -verbose {pass error} -singleproc 1 -tmpdir build/tests/tmp
 set ::cases [file join $root tests cases]
 
-# Run every suite in this interpreter
-foreach suite [lsort [glob -directory [file join $root tests] *.test]] {
+# Load the design, which also chooses the kit of its limits file
+if {[catch {::burlix::design::load design/wurx/wurx.tcl} ::design]} {
+    puts "tests: the design does not load: $::design"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+# Run the named suites, or every suite, in this interpreter
+set suites [lsort [glob -directory [file join $root tests] *.test]]
+if {[llength $argv]} {
+    set suites [lmap name $argv {file join $root tests $name.test}]
+}
+set ::stopped_suites 0
+foreach suite $suites {
     puts "tests: [file tail $suite]"
-    source $suite
+    if {[catch {source $suite} message]} {
+        puts "tests: [file tail $suite] stopped: $message"
+        incr ::stopped_suites
+    }
 }
 
 # Count skipped tests as failures, because a test that can't run proves nothing
 set passed $tcltest::numTests(Passed)
-set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
+set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped) + $::stopped_suites}]
 if {$tcltest::numTests(Skipped)} {
     puts "tests: $tcltest::numTests(Skipped) skipped, counted as failed"
 }

@@ -2,7 +2,7 @@
 
 namespace import -force tcltest::*
 
-set design [::burlix::design::load design/wurx.tcl]
+set design [::burlix::design::load design/wurx/wurx.tcl]
 set sheet [::burlix::datasheet::load cace/wurx_detector.yaml]
 set scratch [file normalize [file join build tests datasheet]]
 file delete -force $scratch
@@ -163,7 +163,7 @@ test prepare-corner-sections {a corner section is the kit header without the sup
     file delete -force build/tests/cace/templates/corners
     ::burlix::datasheet::prepare $design [::burlix::datasheet::load [small_sheet sections]]
     set text [::burlix::read_text build/tests/cace/templates/corners/wurx_detector_op/ss_cold.spice]
-    set replica [dict get [::burlix::design::bias ss_cold] replica]
+    set replica [dict get [::wurx::detector::bias ss_cold] replica]
     list [string match {*.lib cornerMOSlv.lib mos_ss*} $text] [string match {*.temp -40*} $text] \
         [string match {*.param vdd*} $text] [string match "*.param irep=$replica*" $text]
 } -result {1 1 0 1}

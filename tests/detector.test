@@ -2,9 +2,9 @@
 
 namespace import -force tcltest::*
 
-set design [::burlix::design::load design/wurx.tcl]
-set sizes [::burlix::design::detector_sizes $design]
-set law [::burlix::design::bias tt]
+set design [::burlix::design::load design/wurx/wurx.tcl]
+set sizes $::wurx::detector::sizes
+set law [::wurx::detector::bias tt]
 if {[catch {::burlix::design::run_bench $design wurx_detector_op tt build/tests/runs} figures]} {
     puts "tests: the detector bench failed: $figures"
     set figures {}

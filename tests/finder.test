@@ -24,30 +24,30 @@ proc near {value reference tolerance} {
 # Find one clear peak
 test finder-parabola {the peak of a sampled parabola is found exactly} -body {
     lassign [samples 0.3 0.7 41 {expr {5.0 - 200 * ($x - 0.4637) ** 2}}] xs ys
-    set found [::burlix::detector::peak $xs $ys]
+    set found [::burlix::peak::peak $xs $ys]
     list [near [dict get $found x] 0.4637 1e-9] [near [dict get $found y] 5.0 1e-9]
 } -result {1 1}
 
 # Pick the higher of two unequal peaks, in both orders
 test finder-higher-right {of two peaks the higher, on the right, is taken} -body {
     lassign [samples 0 1 101 {expr {exp(-1.0 * (($x - 0.3) / 0.05) ** 2) + 2 * exp(-1.0 * (($x - 0.7) / 0.05) ** 2)}}] xs ys
-    format %.2f [dict get [::burlix::detector::peak $xs $ys] x]
+    format %.2f [dict get [::burlix::peak::peak $xs $ys] x]
 } -result 0.70
 
 test finder-higher-left {of two peaks the higher, on the left, is taken} -body {
     lassign [samples 0 1 101 {expr {2 * exp(-1.0 * (($x - 0.3) / 0.05) ** 2) + exp(-1.0 * (($x - 0.7) / 0.05) ** 2)}}] xs ys
-    format %.2f [dict get [::burlix::detector::peak $xs $ys] x]
+    format %.2f [dict get [::burlix::peak::peak $xs $ys] x]
 } -result 0.30
 
 # Refuse curves without a peak
 test finder-rising {a rising curve has no peak} -body {
     lassign [samples 0 1 21 {expr {$x * $x}}] xs ys
-    ::burlix::detector::peak $xs $ys
+    ::burlix::peak::peak $xs $ys
 } -returnCodes error -match glob -result {*greatest at its last point*}
 
 test finder-falling {a falling curve has no peak} -body {
     lassign [samples 0 1 21 {expr {1 - $x}}] xs ys
-    ::burlix::detector::peak $xs $ys
+    ::burlix::peak::peak $xs $ys
 } -returnCodes error -match glob -result {*greatest at its first point*}
 
 foreach {name xs ys message} {
@@ -58,7 +58,7 @@ foreach {name xs ys message} {
     spacing {0 1 2 4 5} {1 2 3 2 1}         {*not evenly spaced*}
     order   {4 3 2 1 0} {1 2 3 2 1}         {*must rise*}
 } {
-    test finder-$name "a $name curve is refused" -body [list ::burlix::detector::peak $xs $ys] \
+    test finder-$name "a $name curve is refused" -body [list ::burlix::peak::peak $xs $ys] \
         -returnCodes error -match glob -result $message
 }
 
@@ -67,55 +67,39 @@ test finder-fit {a least-squares parabola finds the top of a noisy curve within 
     set noise {0.3 -0.5 0.2 0.4 -0.3 -0.2 0.5 -0.4 0.1}
     lassign [samples 0.445 0.485 9 {expr {1700.0 - 20000 * ($x - 0.4662) ** 2}}] xs ys
     set ys [lmap y $ys n $noise {expr {$y + $n}}]
-    near [dict get [::burlix::detector::fit_peak $xs $ys 3] x] 0.4662 0.0005
+    near [dict get [::burlix::peak::fit_peak $xs $ys 3] x] 0.4662 0.0005
 } -result 1
 
 test finder-fit-valley {points that bend upwards hold no top} -body {
-    ::burlix::detector::fit_peak {0 1 2 3 4 5 6} {5 4 3.5 6 3.5 4 5} 3
+    ::burlix::peak::fit_peak {0 1 2 3 4 5 6} {5 4 3.5 6 3.5 4 5} 3
 } -returnCodes error -match glob -result {*bend upwards*}
-
-# Find the quarter point below a peak
-test finder-quarter {the quarter point of a Gaussian lies at sigma times sqrt(2 ln 4) below its centre} -body {
-    lassign [samples 0 1 201 {expr {exp(-0.5 * (($x - 0.5) / 0.1) ** 2)}}] xs ys
-    set hand [expr {0.5 - 0.1 * sqrt(2 * log(4))}]
-    near [::burlix::detector::below_peak $xs $ys 0.5 0.25] $hand 1e-4
-} -result 1
-
-test finder-quarter-range {a bias point past 1 is refused} -body {
-    ::burlix::detector::below_peak {0 1 2} {0 1 0} 1 1.5
-} -returnCodes error -match glob -result {*outside 0 to 1*}
-
-test finder-quarter-missing {a curve that never falls to the fraction is refused} -body {
-    lassign [samples 0 1 21 {expr {1 + $x}}] xs ys
-    ::burlix::detector::below_peak $xs $ys 1 0.25
-} -returnCodes error -match glob -result {*never falls to 0.25*}
 
 # Choose the best fitting row, in both orders
 test finder-choose-order {the best step over noise among fitting rows is chosen in either order} -body {
     set rows {{name a ratio 12 fits 1} {name b ratio 18 fits 1} {name c ratio 30 fits 0}}
-    list [dict get [::burlix::detector::choose $rows] name] \
-        [dict get [::burlix::detector::choose [lreverse $rows]] name]
+    list [dict get [::wurx::detector::choose $rows] name] \
+        [dict get [::wurx::detector::choose [lreverse $rows]] name]
 } -result {b b}
 
 test finder-choose-none {a study where no row fits is refused} -body {
-    ::burlix::detector::choose {{name a ratio 12 fits 0}}
+    ::wurx::detector::choose {{name a ratio 12 fits 0}}
 } -returnCodes error -match glob -result {*no candidate fits*}
 
 # Change only the detector to the RF model
 test finder-rf-model {only NMOS devices with their gate on rf take the RF model} -body {
     set netlist "X1 vd rf vss vss sg13_lv_nmos w=0.27u l=10u\nX2 irep irep vss vss sg13_lv_nmos w=0.27u l=10u\nX3 vd iload vdd vdd sg13_lv_pmos w=0.5u l=10u"
-    lmap line [split [::burlix::detector::rf_model $netlist] \n] {string match *rfmode=1 $line}
+    lmap line [split [::wurx::detector::rf_model $netlist] \n] {string match *rfmode=1 $line}
 } -result {1 0 0}
 
 test finder-rf-none {a netlist without a detector is refused} -body {
-    ::burlix::detector::rf_model "X2 irep irep vss vss sg13_lv_nmos w=0.27u l=10u"
+    ::wurx::detector::rf_model "X2 irep irep vss vss sg13_lv_nmos w=0.27u l=10u"
 } -returnCodes error -match glob -result {*no NMOS with its gate on rf*}
 
 # Compare the table's peak with a sweep of the device
 test finder-table-sweep {the table's peak of a 1/10 um NMOS matches a direct sweep} -body {
     set table [::burlix::table::load [::burlix::table::file_name build/tables sg13_lv_nmos tt]]
-    set looked [::burlix::detector::table_peak $table 1.0 10]
-    set swept [::burlix::detector::sweep_peak sg13_lv_nmos 1 10 1 $tt $runs/finder-sweep]
+    set looked [::burlix::peak::table_peak $table 1.0 10]
+    set swept [::burlix::peak::sweep_peak sg13_lv_nmos 1 10 1 $tt $runs/finder-sweep]
     puts [format "tests: peak from the table %.4f V %.4g A, from a sweep %.4f V %.4g A" \
         [dict get $looked vgs] [dict get $looked current] [dict get $swept vgs] [dict get $swept current]]
     list [near [dict get $looked vgs] [dict get $swept vgs] 0.003] \
@@ -124,14 +108,14 @@ test finder-table-sweep {the table's peak of a 1/10 um NMOS matches a direct swe
 
 test finder-table-width {the width for a current on the peak scales the 1 um finger's current} -body {
     set table [::burlix::table::load [::burlix::table::file_name build/tables sg13_lv_nmos tt]]
-    set unit [dict get [::burlix::detector::table_peak $table 1.0 10] current]
-    near [::burlix::detector::table_width $table 10 [expr {2.5 * $unit}]] 2.5 1e-9
+    set unit [dict get [::burlix::peak::table_peak $table 1.0 10] current]
+    near [::burlix::peak::table_width $table 10 [expr {2.5 * $unit}]] 2.5 1e-9
 } -result 1
 
 # Compare the measured rectified current with (A^2/4) d2Id/dVg2
 test finder-device-step {a 0.6/8 um NMOS rectifies (A^2/4) d2Id/dVg2 at 1 GHz within 5 %} -body {
-    set swept [::burlix::detector::sweep_peak sg13_lv_nmos 0.6 8 1 $tt $runs/finder-step-peak]
-    set measured [::burlix::detector::device_step sg13_lv_nmos 0.6 8 1 [dict get $swept vgs] $tt $runs/finder-step]
+    set swept [::burlix::peak::sweep_peak sg13_lv_nmos 0.6 8 1 $tt $runs/finder-step-peak]
+    set measured [::burlix::peak::device_step sg13_lv_nmos 0.6 8 1 [dict get $swept vgs] $tt $runs/finder-step]
     set hand [expr {0.02 ** 2 / 4 * [dict get $swept d2]}]
     puts [format "tests: rectified %.4g A, (A^2/4) d2Id/dVg2 %.4g A" [dict get $measured step] $hand]
     expr {abs([dict get $measured step] / $hand - 1) < 0.05}
@@ -140,13 +124,13 @@ test finder-device-step {a 0.6/8 um NMOS rectifies (A^2/4) d2Id/dVg2 at 1 GHz wi
 test finder-cell-step {the cell's transient search rectifies (A^2/4) d2Id/dVg2 at its peak within 5 %} -body {
     set netlist [::burlix::read_text build/netlist/wurx_detector.spice]
     set header [::burlix::kit::header $tt]
-    set law [::burlix::design::bias tt]
-    set sweep [::burlix::detector::cell_sweep $header $netlist $law $runs/finder-cell-sweep]
+    set law [::wurx::detector::bias tt]
+    set sweep [::wurx::detector::cell_sweep $header $netlist $law $runs/finder-cell-sweep]
     set inner [dict get $sweep inner]
-    set k [expr {int(round(([dict get $sweep vgs] - [lindex $inner 0]) / $::burlix::detector::step))}]
+    set k [expr {int(round(([dict get $sweep vgs] - [lindex $inner 0]) / $::wurx::detector::step))}]
     set bias [lindex $inner $k]
     set hand [expr {0.02 ** 2 / 4 * [lindex [dict get $sweep d2s] $k]}]
-    lassign [::burlix::detector::cell_search $header $netlist $law [list $bias] 1e9 100 $runs/finder-cell-search] steps
+    lassign [::wurx::detector::cell_search $header $netlist $law [list $bias] 1e9 100 $runs/finder-cell-search] steps
     puts [format "tests: cell rectified %.4g A at %.3f V, (A^2/4) d2Id/dVg2 %.4g A" [lindex $steps 0] $bias $hand]
     expr {abs([lindex $steps 0] / $hand - 1) < 0.05}
 } -result 1

@@ -62,7 +62,7 @@ test run-kit-device {a kit NMOS runs, and its current equals that of its drain s
 
 test run-unknown-model {an unknown subcircuit is an error, never a zero} -body {
     ::burlix::ngspice::run [file join $runs unknown] [case_deck unknown_model.cir] {vtop}
-} -returnCodes error -match glob -result {*ngspice*}
+} -returnCodes error -match glob -result {*ngspice failed*unknown subckt*no_such_device*}
 
 test run-measure-fails {a failed measurement is an error} -body {
     ::burlix::ngspice::run [file join $runs measure] [case_deck measure_fails.cir] {tcross}
@@ -93,7 +93,7 @@ test run-no-program {a missing ngspice is an error} -setup {
     ::burlix::ngspice::run [file join $runs noprogram] [case_deck divider.cir] {vmid}
 } -cleanup {
     set ::burlix::ngspice::program $saved
-} -returnCodes error -match glob -result {*ngspice*}
+} -returnCodes error -match glob -result {*simulator 'no-such-ngspice' is not installed*}
 
 test run-environment {the run restores the caller's PDK and thread settings} -body {
     set before [list [info exists ::env(PDK)] [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]]

@@ -68,4 +68,4 @@ test schematic-missing-symbol {a missing symbol stops the netlist} -body {
 
 test schematic-missing-file {a missing schematic stops the netlist} -body {
     ::burlix::schematic::netlist $views/no_such_cell.sch $views/netlist {} 1
-} -returnCodes error -match glob -result {*xschem*}
+} -returnCodes error -match glob -result {*schematic */no_such_cell.sch is missing*}

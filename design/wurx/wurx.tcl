@@ -1,0 +1,29 @@
+# wurx wake-up receiver
+
+namespace eval ::wurx {
+    variable limits signoff/wurx.limits.toml
+}
+
+source [file join [file dirname [info script]] detector.tcl]
+
+# Collect the sizes that the loader checks
+namespace eval ::wurx {
+    variable sizes [dict create detector $detector::sizes]
+    variable kinds [dict create detector $detector::kinds]
+
+    # Commands of the receiver's own benches and studies
+    variable commands {
+        study   {spec {} run ::wurx::detector::run_study}
+        bias    {spec {} run ::wurx::detector::run_bias}
+        detbias {spec {CORNER? --netlist FILE} run ::wurx::detector::run_detbias}
+        carrier {spec {CORNER? --netlist FILE} run ::wurx::detector::run_carrier}
+    }
+}
+
+proc ::wurx::cells {} {
+    return [dict create wurx_detector [detector::cell $detector::sizes]]
+}
+
+proc ::wurx::benches {} {
+    return [dict create wurx_detector_op [detector::op_bench $detector::sizes]]
+}
