@@ -354,16 +354,18 @@ proc ::wurx::detector::instance {name netlist nets} {
 
 # Turn the detector's NMOS devices to the kit's RF model
 #
-# Only the devices whose gate is rf change. The replica keeps the default
-# model, because the RF model's DC current differs from the default's at
-# the replica's low drain voltage, which moved the bias by 25 % of current.
+# Only the devices whose gate is rf, or a piece of it (rf__*) in a netlist
+# with wire resistance, change. The replica keeps the default model, because
+# the RF model's DC current differs from the default's at the replica's low
+# drain voltage, which moved the bias by 25 % of current.
 proc ::wurx::detector::rf_model {netlist} {
     set lines {}
     set changed 0
     foreach line [split $netlist \n] {
         set words [regexp -inline -all {\S+} $line]
+        set gate [lindex $words 2]
         if {[string match -nocase x* [lindex $words 0]] && [lindex $words 5] eq "sg13_lv_nmos"
-            && [lindex $words 2] eq "rf"} {
+            && ($gate eq "rf" || [string match rf__* $gate])} {
             append line " rfmode=1"
             incr changed
         }
@@ -580,12 +582,7 @@ proc ::wurx::detector::cell_ripple {header netlist sizes bias frequency points f
 }
 
 # Compare the rectified current at the short form and at 1 GHz
-#
-# nqs_ratio compares the RF model with the default one at 1 GHz, at the
-# typical corner only. The kit's RF model widens a device's charge by 0.48 um
-# (dwq), which suits wide RF fingers but not these, and in the extracted cell
-# it failed to start at ff_hot and sf.
-proc ::wurx::detector::carrier {header netlist sizes bias folder {compare_models 0}} {
+proc ::wurx::detector::carrier {header netlist sizes bias folder} {
     variable carrier
     variable points
     variable short_form
@@ -593,28 +590,31 @@ proc ::wurx::detector::carrier {header netlist sizes bias folder {compare_models
     set fast [cell_rectified $header $netlist $bias $carrier $points 3 10 $folder/fast]
     set short [cell_rectified $header $netlist $bias $short_form $short_points 3 10 $folder/short]
     set ripple [cell_ripple $header $netlist $sizes $bias $short_form $short_points $folder/ripple]
-    set figures [dict create \
+    return [dict create \
         carrier_ratio [::burlix::measure::ratio carrier_ratio [dict get $short rectified] [dict get $fast rectified]] \
         ripple_mv [dict get $ripple ripple_mv] \
         rectified_na [expr {1e9 * [dict get $fast rectified]}] \
         short_form_na [expr {1e9 * [dict get $short rectified]}] \
         idet_ua [expr {1e6 * [dict get $fast idet]}]]
-    if {!$compare_models} {
-        return $figures
-    }
+}
 
-    # Drive the gate at the replica's bias for the model comparison
-    # With the RF model on the floating gate node the detector settled to 25 %
-    # more DC current, so the gate is driven directly. The RF model's charge
-    # nodes settle for 50 periods, and its DC current must then match.
+# Compare the RF model with the default one at 1 GHz
+#
+# The gate is driven at the replica's bias, because with the RF model on the
+# floating gate node the detector settled to 25 % more DC current. The RF
+# model's charge nodes settle for 50 periods, and its DC current must then
+# match the default model's.
+proc ::wurx::detector::nqs {header netlist sizes bias folder} {
+    variable carrier
+    variable points
     set gate [dict get [cell_bias $header $netlist $sizes $bias $folder/bias] vgate]
     lassign [cell_search $header $netlist $bias [list $gate] $carrier $points $folder/qs 50 10] qs qs_current
     lassign [cell_search $header [rf_model $netlist] $bias [list $gate] $carrier $points $folder/rf 50 10] rf rf_current
     if {abs($rf_current / $qs_current - 1) > 1e-3} {
         error "burlix: the RF model has not settled ($rf_current A against $qs_current A)"
     }
-    dict set figures nqs_ratio [::burlix::measure::ratio nqs_ratio $rf $qs]
-    return $figures
+    return [dict create nqs_ratio [::burlix::measure::ratio nqs_ratio $rf $qs] \
+        vgate_v $gate default_na [expr {1e9 * $qs}] rf_na [expr {1e9 * $rf}]]
 }
 
 # Commands of the detector
@@ -640,11 +640,16 @@ proc ::wurx::detector::run_detbias {design options} {
 
 proc ::wurx::detector::run_carrier {design options} {
     variable sizes
-    variable study
     lassign [::burlix::command::cell_bench $design $options wurx_detector carrier] corner header netlist folder
     puts "burlix: carrier bench of wurx_detector at $corner"
-    set typical [expr {$corner eq [dict get $study corner]}]
-    print [carrier $header $netlist $sizes [bias $corner] $folder $typical]
+    print [carrier $header $netlist $sizes [bias $corner] $folder]
+}
+
+proc ::wurx::detector::run_nqs {design options} {
+    variable sizes
+    lassign [::burlix::command::cell_bench $design $options wurx_detector nqs] corner header netlist folder
+    puts "burlix: nqs bench of wurx_detector at $corner"
+    print [nqs $header $netlist $sizes [bias $corner] $folder]
 }
 
 proc ::wurx::detector::print {figures} {

@@ -17,6 +17,7 @@ namespace eval ::wurx {
         bias    {spec {} run ::wurx::detector::run_bias}
         detbias {spec {CORNER? --netlist FILE} run ::wurx::detector::run_detbias}
         carrier {spec {CORNER? --netlist FILE} run ::wurx::detector::run_carrier}
+        nqs     {spec {CORNER? --netlist FILE} run ::wurx::detector::run_nqs}
     }
 }
 
