@@ -75,10 +75,16 @@ proc ::burlix::design::load {path} {
 proc ::burlix::design::where {info path} {
     set lines [split $info \n]
     for {set k 0} {$k < [llength $lines]} {incr k} {
-        if {![regexp {^\s*\(file "([^"]+)" line (\d+)\)} [lindex $lines $k] -> file line]} continue
-        set previous [lindex $lines [expr {$k - 2}]]
-        if {$k >= 2 && [regexp {\(in namespace eval "[^"]*" script line (\d+)\)} $previous -> inner]} {
-            set line [expr {$line + $inner - 1}]
+        if {![regexp {^    \(file "([^"]+)" line (\d+)\)$} [lindex $lines $k] -> file line]} continue
+
+        # Add the line within a namespace block, the nearest context above
+        for {set j [expr {$k - 1}]} {$j >= 0} {incr j -1} {
+            set context [lindex $lines $j]
+            if {![regexp {^    \(.*\)$} $context]} continue
+            if {[regexp {^    \(in namespace eval "[^"]*" script line (\d+)\)$} $context -> inner]} {
+                set line [expr {$line + $inner - 1}]
+            }
+            break
         }
         return "[relative $file]:$line"
     }

@@ -9,6 +9,7 @@ package require burlix
 file mkdir build/tests/tmp
 tcltest::configure -verbose {pass error} -singleproc 1 -tmpdir build/tests/tmp
 set ::cases [file join $root tests cases]
+source [file join $root tests helpers.tcl]
 
 # Load the design, which also chooses the kit of its limits file
 if {[catch {::burlix::design::load design/wurx/wurx.tcl} ::design]} {

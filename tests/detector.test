@@ -26,14 +26,25 @@ test detector-load {the load carries its input current times the load ratio} -bo
     expr {abs([dict get $figures iload_ua] / $hand_ua - 1) < 0.03}
 } -result 1
 
-test detector-drain {the drain sits at vref plus the resistor's share of the current difference} -body {
-    set squares [expr {[dict get $sizes segment_l] * [dict get $sizes rt_segments] / ([dict get $sizes resistor_w] + 0.006)}]
-    set rt [expr {260.0 * $squares}]
-    set difference [expr {1e-6 * ([dict get $figures iload_ua] - [dict get $figures idet_ua])}]
-    set hand [expr {[dict get $sizes vref] + $rt * $difference}]
-    puts "tests: drain [format %.5f [dict get $figures vd_v]] V, hand [format %.5f $hand] V"
-    expr {abs([dict get $figures vd_v] - $hand) < 1e-3}
-} -result 1
+# Unbalance the load so that RT carries a known current
+#
+# At balance RT carries well under a nanoampere, so the drain would sit at
+# vref whatever RT is. The load input is raised until the load carries about
+# 40 nA more than the detector, and RT's share of vd is then compared with
+# its hand value from the sheet resistance and the end resistances.
+test detector-drain {the drain sits at vref plus RT times the current difference within 3 %} -body {
+    set extra 40e-9
+    set iload [expr {([dict get $law detector] + $extra) / [dict get $sizes load_ratio]}]
+    set unbalanced [::burlix::design::run_bench $design wurx_detector_op tt build/tests/runs [dict create iload $iload]]
+    set length [expr {1e-6 * [dict get $sizes segment_l] * [dict get $sizes rt_segments]}]
+    set width [expr {1e-6 * [dict get $sizes resistor_w]}]
+    set rt [expr {260.0 * $length / ($width + 0.006e-6) + 2 * 35e-6 / $width}]
+    set difference [expr {1e-6 * ([dict get $unbalanced iload_ua] - [dict get $unbalanced idet_ua])}]
+    set shift [expr {[dict get $unbalanced vd_v] - [dict get $sizes vref]}]
+    puts [format "tests: drain %.3f mV above vref for %.2f nA, RT times the difference %.3f mV" \
+        [expr {1e3 * $shift}] [expr {1e9 * $difference}] [expr {1e3 * $rt * $difference}]]
+    list [expr {$difference > 30e-9}] [expr {abs($shift / ($rt * $difference) - 1) < 0.03}]
+} -result {1 1}
 
 test detector-gate {the gate takes the replica's voltage, with no current in the feed} -body {
     expr {abs([dict get $figures vgate_v] - [dict get $figures vrep_v]) < 1e-4}

@@ -106,10 +106,21 @@ test finder-table-sweep {the table's peak of a 1/10 um NMOS matches a direct swe
         [expr {abs([dict get $looked current] / [dict get $swept current] - 1) < 0.02}]
 } -result {1 1}
 
-test finder-table-width {the width for a current on the peak scales the 1 um finger's current} -body {
+# Build the width in 1 um fingers, as the table's, and sweep it
+#
+# The device takes the nearest whole number of fingers, so it should carry the
+# asked current scaled by fingers over width. A width off by any factor moves
+# that scaled current by the same factor.
+test finder-table-width {a width from the table, built in 1 um fingers, carries the asked current on its peak within 2 %} -body {
     set table [::burlix::table::load [::burlix::table::file_name build/tables sg13_lv_nmos tt]]
-    set unit [dict get [::burlix::peak::table_peak $table 1.0 10] current]
-    near [::burlix::peak::table_width $table 10 [expr {2.5 * $unit}]] 2.5 1e-9
+    set asked 3e-6
+    set w [::burlix::peak::table_width $table 10 $asked]
+    set fingers [expr {max(1, round($w))}]
+    set swept [::burlix::peak::sweep_peak sg13_lv_nmos $fingers 10 $fingers $tt $runs/finder-width]
+    set expected [expr {$asked * $fingers / $w}]
+    puts [format "tests: width %.3f um for %.3g A, %d fingers carry %.4g A against %.4g A" \
+        $w $asked $fingers [dict get $swept current] $expected]
+    near [expr {[dict get $swept current] / $expected}] 1 0.02
 } -result 1
 
 # Compare the measured rectified current with (A^2/4) d2Id/dVg2

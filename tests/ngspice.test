@@ -95,12 +95,20 @@ test run-no-program {a missing ngspice is an error} -setup {
     set ::burlix::ngspice::program $saved
 } -returnCodes error -match glob -result {*simulator 'no-such-ngspice' is not installed*}
 
-test run-environment {the run restores the caller's PDK and thread settings} -body {
-    set before [list [info exists ::env(PDK)] [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]]
-    ::burlix::ngspice::run [file join $runs divider] [case_deck divider.cir] {vmid}
-    set after [list [info exists ::env(PDK)] [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]]
-    expr {$before eq $after}
-} -result 1
+test run-environment {a run sees one thread and the kit, and the caller's settings come back} -setup {
+    set saved [array get ::env]
+    set ::env(OMP_NUM_THREADS) 7
+    set ::env(PDK) sky130A
+    set program $::burlix::ngspice::program
+    set ::burlix::ngspice::program [file normalize [file join $::cases fake_ngspice.sh]]
+} -body {
+    set seen [::burlix::ngspice::run [file join $runs environment] "* environment\n.end" {threads kit_set}]
+    list [dict get $seen threads] [dict get $seen kit_set] $::env(OMP_NUM_THREADS) $::env(PDK)
+} -cleanup {
+    set ::burlix::ngspice::program $program
+    array unset ::env
+    array set ::env $saved
+} -result {1.0 1.0 7 sky130A}
 
 test deck-end {every .end of a part is dropped and one is written last} -body {
     ::burlix::ngspice::deck title "* header" [list "R1 a 0 1k\n.end" "R2 a 0 2k\n.END\n"]

@@ -62,8 +62,9 @@ test table-lengths {the lengths run from 0.13 to 50 um and hold the ten named on
 
 # Compare a sized device with its lookup
 #
-# The device is sized for about 2 uA in fingers of the table's width, because
-# narrower or wider fingers carry a different current per um.
+# The device takes the whole number of fingers of the table's width nearest
+# 2 uA, and at least one, because narrower or wider fingers carry a different
+# current per um.
 foreach {device corner} {sg13_lv_nmos tt sg13_lv_pmos tt sg13_lv_nmos ff_hot} {
     test table-sized-$device-$corner "a $device sized from the $corner table matches its own simulation within 2 %" -body {
         set table [table_of $device $corner]
@@ -168,14 +169,15 @@ foreach {name l vds vgs message} {
         -returnCodes error -match glob -result $message
 }
 
-test table-edges {points on the table's edges are read} -body {
+test table-edges {lookups on the table's corners return the stored values} -body {
     set table [table_of sg13_lv_nmos tt]
     set values {}
-    foreach {l vds vgs} {0.13 0.1 0 50 1.2 1.2} {
-        lappend values [expr {[::burlix::table::lookup $table id $l $vds $vgs] > 0}]
+    foreach {l vds k vgs} {0.13 0.1 0 0 50 1.2 240 1.2 50 0.1 240 1.2 0.13 1.2 0 0} {
+        set stored [lindex [dict get $table curves $l $vds] $k [::burlix::table::column id]]
+        lappend values [expr {abs([::burlix::table::lookup $table id $l $vds $vgs] / $stored - 1) < 1e-9}]
     }
     set values
-} -result {1 1}
+} -result {1 1 1 1}
 
 test table-grid-point {a lookup on a grid point returns the stored value} -body {
     set table [table_of sg13_lv_nmos tt]
@@ -234,7 +236,8 @@ test table-cut-real {a real table cut short is refused} -setup {
     set source [open [::burlix::table::file_name build/tables sg13_lv_nmos tt]]
     set lines [split [read $source] \n]
     close $source
-    set path [file join [tcltest::temporaryDirectory] cut.tsv]
+    file mkdir [file join build tests tables]
+    set path [file join build tests tables cut.tsv]
     set channel [open $path w]
     puts $channel [join [lrange $lines 0 1000] \n]
     close $channel
