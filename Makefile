@@ -17,7 +17,7 @@ CACE_VERSION := 2.13.0
 CACE_PYTHON ?= python3
 
 .PHONY: all views schematics netlists layouts tables plots test check save-views clean
-.PHONY: cace-install datasheet study save-study
+.PHONY: cace-install datasheet study save-study report save-docs
 
 all: views
 	./bin/burlix bench wurx_detector_op tt
@@ -81,6 +81,15 @@ save-study: study
 	cp build/study/detector_study_table.rst doc/
 	cp build/study/detector_study.png doc/plots/
 
+# Write the document tables of the plain path
+report: netlists $(BIAS)
+	./bin/burlix report
+
+# Copy the document tables over the committed ones, the sign-off table from the last sign-off run
+save-docs: report
+	./bin/burlix report-signoff
+	cp build/doc/*.rst doc/tables/
+
 # Draw the table plots kept in doc/plots
 plots: tables
 	./bin/burlix plot sg13_lv_nmos tt doc/plots
@@ -90,7 +99,7 @@ test: views tables cace-install
 	tclsh tests/all.tcl
 
 # Run the own tests, then sign-off, then print what is still open
-check: views tables study
+check: views tables study report
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/wurx.toml || status=1; \

@@ -171,3 +171,20 @@ foreach {name arguments message} {
         refused [burlix_run $here {*}$arguments] $message
     } -result {1 1}
 }
+
+# Refuse a sign-off report without its logs
+test command-report-signoff-missing {the sign-off report refuses a missing bench log} -body {
+    refused [burlix_run $fresh report-signoff --signoff build/tests/no_signoff --folder build/tests/report] \
+        {*build/tests/no_signoff/spec/detbias/tt/command.log is missing*}
+} -result {1 1}
+
+test command-report-signoff-garbled {the sign-off report refuses a log without its figure} -setup {
+    set logs [file join $fresh build tests garbled_signoff spec]
+    foreach corner {tt ss_cold ff_hot sf fs} {
+        ::burlix::write_text $logs/detbias/$corner/command.log "steps_off = 0.2\nstep_na = 1.8\n"
+        ::burlix::write_text $logs/carrier/$corner/command.log "carrier_ratio = 0.98\n"
+    }
+} -body {
+    refused [burlix_run $fresh report-signoff --signoff build/tests/garbled_signoff --folder build/tests/report] \
+        {*the run printed no value for ripple_mv*}
+} -result {1 1}

@@ -18,6 +18,8 @@ namespace eval ::wurx {
         detbias {spec {CORNER? --netlist FILE} run ::wurx::detector::run_detbias}
         carrier {spec {CORNER? --netlist FILE} run ::wurx::detector::run_carrier}
         nqs     {spec {CORNER? --netlist FILE} run ::wurx::detector::run_nqs}
+        report  {spec {--folder FOLDER} run ::wurx::detector::run_report}
+        report-signoff {spec {--folder FOLDER --signoff FOLDER} run ::wurx::detector::run_report_signoff}
     }
 }
 
