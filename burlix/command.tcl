@@ -2,12 +2,7 @@
 
 namespace eval ::burlix::command {}
 
-# Read a command's arguments against its form
-#
-# A form is a list of words. NAME is a required argument, NAME? an optional
-# one, and --option VALUE an option that takes a value. Options may come
-# anywhere. The result maps each lower-cased name and option to its value, or
-# to an empty string where an optional one is not given.
+# Parse arguments against a form
 proc ::burlix::command::parse {command form arguments} {
     set names {}
     set required {}
@@ -44,7 +39,7 @@ proc ::burlix::command::parse {command form arguments} {
         lappend words $word
     }
 
-    # Match the rest to the arguments in order
+    # Match the positional arguments
     if {[llength $words] > [llength $names]} {
         error "burlix: $command takes no argument '[lindex $words [llength $names]]' (usage: [usage $command $form])"
     }
@@ -72,12 +67,7 @@ proc ::burlix::command::usage {command form} {
     return [join $words]
 }
 
-# Find where a cell's bench runs
-#
-# Under signoff the corner, the model header, the extracted netlist and the
-# run folder come from its variables, so neither a corner nor a netlist may
-# be given as well. Otherwise the bench runs at the corner given, by default
-# tt, on the cell's schematic netlist or on --netlist FILE.
+# Choose a cell bench's inputs
 proc ::burlix::command::cell_bench {design options cell name} {
     if {[info exists ::env(SIGNOFF_CORNER)]} {
         foreach key {corner netlist} {

@@ -3,17 +3,16 @@
 namespace eval ::burlix::datasheet {
     variable program build/venv/bin/cace
 
-    # Units a limit may carry, with their scale to SI
+    # Scale limit units to SI
     variable scales {{} 1 % 1e-2 V 1 mV 1e-3 uV 1e-6 A 1 mA 1e-3 uA 1e-6 nA 1e-9}
 
     variable statuses {1 "an error" 2 "a failed parameter" 3 "an unknown result" 4 "a cancelled parameter"}
 }
 
-# Read the YAML subset of a datasheet
+# Read a datasheet's YAML subset
 #
-# Block mappings, lists of scalars and plain or quoted scalars are read.
-# Anything else stops the read, so that no part of a datasheet is dropped
-# without notice.
+# Stop at anything beyond block mappings, lists of scalars and plain or quoted
+# scalars, so that no part of a datasheet is dropped without notice.
 proc ::burlix::datasheet::read_yaml {path} {
     if {![file readable $path]} {
         error "burlix: datasheet $path can't be read"
@@ -61,7 +60,7 @@ proc ::burlix::datasheet::strip_comment {body} {
     return $body
 }
 
-# Read one block of rows at the indentation of its first row
+# Read one indented block
 proc ::burlix::datasheet::block {path rows positionVar} {
     upvar 1 $positionVar position
     set indent [lindex $rows $position 0]
@@ -95,7 +94,7 @@ proc ::burlix::datasheet::block {path rows positionVar} {
             dict set result $key [value $path $number $rest]
             continue
         }
-        # Take the nested block, which may be a list at the same indentation
+        # Take the nested block. A list may sit at the key's own indentation.
         set next [lindex $rows $position]
         if {$position < [llength $rows] && ([lindex $next 0] > $indent
                 || ([lindex $next 0] == $indent && [regexp {^-(\s|$)} [lindex $next 1]]))} {
@@ -107,7 +106,7 @@ proc ::burlix::datasheet::block {path rows positionVar} {
     return $result
 }
 
-# Read a scalar or a flow list of scalars
+# Read a scalar or list
 proc ::burlix::datasheet::value {path number text} {
     if {[regexp {^\[(.*)\]$} $text -> inner]} {
         if {[string trim $inner] eq ""} { return {} }
@@ -150,7 +149,7 @@ proc ::burlix::datasheet::scalar {path number text} {
     return $text
 }
 
-# Read a datasheet and check the parts that the runner relies on
+# Load and check a datasheet
 proc ::burlix::datasheet::load {path} {
     set sheet [read_yaml $path]
     foreach key {name PDK paths default_conditions parameters} {
@@ -231,7 +230,7 @@ proc ::burlix::datasheet::corners {sheet} {
     return [dict get $sheet default_conditions corner enumerate]
 }
 
-# Resolve a folder of the datasheet's paths
+# Resolve a datasheet folder
 proc ::burlix::datasheet::folder {sheet key} {
     set base [file join [file dirname [dict get $sheet file]] [dict get $sheet paths root]]
     return [file normalize [file join $base [dict get $sheet paths $key]]]
@@ -239,8 +238,8 @@ proc ::burlix::datasheet::folder {sheet key} {
 
 # Group the parameters by template
 #
-# CACE writes one results file per run, so every parameter that shares a
-# template must read the same columns.
+# Parameters that share a template must read the same columns, because CACE
+# writes one results file per run.
 proc ::burlix::datasheet::templates {sheet} {
     set templates {}
     dict for {name parameter} [dict get $sheet parameters] {
@@ -254,7 +253,7 @@ proc ::burlix::datasheet::templates {sheet} {
     return $templates
 }
 
-# Results of a bench for CACE, as ngspice expressions of its figures
+# Get a bench's CACE results
 proc ::burlix::datasheet::figures {design bench} {
     if {![dict exists $design benches $bench results]} {
         error "burlix: no CACE results are defined for the bench '$bench'"
@@ -262,12 +261,7 @@ proc ::burlix::datasheet::figures {design bench} {
     return [dict get $design benches $bench results]
 }
 
-# Derive the CACE form of a bench
-#
-# The generated testbench is kept line for line, and a code block is added
-# that holds the corner, the supply and the bench's parameters, the DUT
-# netlist and the bench's control script, which writes the results file
-# last.
+# Derive a bench's CACE testbench
 proc ::burlix::datasheet::testbench {design name variables corners {views build}} {
     set benches [dict get $design benches]
     if {![dict exists $benches $name]} {
@@ -278,7 +272,7 @@ proc ::burlix::datasheet::testbench {design name variables corners {views build}
     set control [::burlix::read_text [dict get $bench control] ""]
     set expressions [figures $design $name]
 
-    # Add the results file to the control block
+    # Add the results file
     set results {}
     set columns {}
     foreach variable $variables {
@@ -301,9 +295,8 @@ proc ::burlix::datasheet::testbench {design name variables corners {views build}
     }
     set control [join [linsert $lines [lindex $ends 0] {*}$results] \n]
 
-    # Gather the netlist lines of the code block
-    # The bench's parameters follow the bias law of each corner, so they sit
-    # in the bench's own corner sections.
+    # Include the bench's own corner sections, because its parameters follow
+    # the bias law of each corner.
     set code [list ".include $corners/$name/CACE{corner}.spice" ".param vdd=CACE{vdd}"]
     lappend code ".include CACE{DUT_path}" $control
     set value [string map {\\ \\\\ \{ \\\{ \} \\\} \" \\\"} [join $code \n]]
@@ -311,7 +304,7 @@ proc ::burlix::datasheet::testbench {design name variables corners {views build}
 }
 
 
-# Write the CACE testbenches and corner sections into the templates folder
+# Write the CACE templates
 proc ::burlix::datasheet::prepare {design sheet {views build}} {
     set limits [::burlix::kit::corners [dict get $design limits]]
     set names {}
@@ -320,7 +313,7 @@ proc ::burlix::datasheet::prepare {design sheet {views build}} {
         error "burlix: the datasheet's corners ([join [corners $sheet] {, }]) are not those of [dict get $design limits] ([join $names {, }])"
     }
 
-    # Check the pins against the cell's ports
+    # Check the datasheet's pins
     set cell [dict get $sheet name]
     if {![dict exists $design cells $cell]} {
         error "burlix: the datasheet is for '$cell', which is not a cell of the design"
@@ -330,7 +323,7 @@ proc ::burlix::datasheet::prepare {design sheet {views build}} {
         error "burlix: the datasheet's pins are not the ports of $cell ([join $ports {, }])"
     }
 
-    # Write each bench's corner sections, leaving the supply to the datasheet
+    # Write corner sections without vdd
     set templates [folder $sheet templates]
     set corner_folder [file join $templates corners]
     dict for {template variables} [templates $sheet] {
@@ -360,13 +353,12 @@ proc ::burlix::datasheet::installed {} {
     return [file executable $program]
 }
 
-# Run CACE on a datasheet and judge its results
+# Run CACE and judge its results
 #
-# CACE exits with status 0 when it can't read a datasheet, and passes a NaN
-# or a zero against any limit, so every result is read back and judged here
-# as well. Parameters run one at a time, because each one netlists its
-# testbench with xschem, and xschem runs that start together can exit
-# without a netlist.
+# Judge every result here as well, because CACE exits with status 0 on a
+# datasheet it can't read and passes a NaN or a zero against any limit. Run
+# one parameter at a time, because each netlists its testbench with xschem,
+# and xschem runs that start together can exit without a netlist.
 proc ::burlix::datasheet::run {design path {parameters {}} {runs ""} {echo 1}} {
     variable program
     variable statuses
@@ -387,7 +379,7 @@ proc ::burlix::datasheet::run {design path {parameters {}} {runs ""} {echo 1}} {
         lappend command --parameter {*}$parameters
     }
 
-    # Stream CACE's output into its log, with one thread per ngspice run
+    # Stream CACE into its log
     set saved [array get ::env]
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) [dict get $design kit]
@@ -423,7 +415,7 @@ proc ::burlix::datasheet::run {design path {parameters {}} {runs ""} {echo 1}} {
     return [list $sheet $records]
 }
 
-# Read the results file of every run of the named parameters
+# Read every run's results
 proc ::burlix::datasheet::read_results {sheet run {parameters {}}} {
     if {[llength $parameters] == 0} {
         set parameters [dict keys [dict get $sheet parameters]]
@@ -471,7 +463,7 @@ proc ::burlix::datasheet::run_corner {path} {
     return $corner
 }
 
-# Read the single row of a results file
+# Read a results row
 proc ::burlix::datasheet::read_row {path variables} {
     if {![file readable $path]} {
         error "burlix: results file $path is missing"
@@ -496,7 +488,7 @@ proc ::burlix::datasheet::read_row {path variables} {
     return $values
 }
 
-# Judge every result against the datasheet's limits
+# Judge results against the limits
 proc ::burlix::datasheet::judge {sheet records} {
     set problems {}
     foreach record $records {
@@ -525,7 +517,7 @@ proc ::burlix::datasheet::judge {sheet records} {
     return $problems
 }
 
-# Summarize the results, one line for each specified result
+# Summarize the results
 proc ::burlix::datasheet::report {sheet records} {
     set lines {}
     dict for {name parameter} [dict get $sheet parameters] {
@@ -554,7 +546,7 @@ proc ::burlix::datasheet::report {sheet records} {
     return $lines
 }
 
-# Benches and corners of a datasheet, for the plain path
+# List the plain-path runs
 proc ::burlix::datasheet::plain_runs {path} {
     set sheet [load $path]
     set runs {}

@@ -2,7 +2,7 @@
 
 namespace eval ::burlix {}
 
-# Read a whole text file, saying which file is missing
+# Read a whole text file
 proc ::burlix::read_text {path {hint ""}} {
     if {![file readable $path]} {
         error "burlix: $path is missing$hint"
@@ -13,7 +13,7 @@ proc ::burlix::read_text {path {hint ""}} {
     return $text
 }
 
-# Write a whole text file, making its folder first
+# Write a whole text file
 proc ::burlix::write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -21,10 +21,8 @@ proc ::burlix::write_text {path text} {
     close $channel
 }
 
-# Read a decimal number given by a user, refusing it by name
-#
-# Tcl's own test would take 0x10 as 16 and NaN or Inf as doubles, so only
-# plain decimal notation is accepted.
+# Accept plain decimal notation only, because Tcl's own test takes 0x10 as 16
+# and NaN or Inf as doubles.
 proc ::burlix::decimal {name value} {
     if {![is_decimal $value]} {
         error "burlix: $name '$value' is not a decimal number"

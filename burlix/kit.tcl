@@ -5,7 +5,7 @@ namespace eval ::burlix::kit {
     variable active ""
 }
 
-# Return the kit's folder, refusing a kit that is not installed here
+# Find the kit's folder
 proc ::burlix::kit::root {{name ""}} {
     variable known
     if {$name eq ""} { set name [active] }
@@ -22,7 +22,7 @@ proc ::burlix::kit::root {{name ""}} {
     return $dir
 }
 
-# Choose the kit that every later run uses
+# Choose the active kit
 proc ::burlix::kit::use {name} {
     variable active
     root $name
@@ -50,10 +50,7 @@ proc ::burlix::kit::models {{name ""}} {
     return [file join [root $name] libs.tech ngspice models]
 }
 
-# Read the kit that a limits file names
-#
-# The kit line must come before the first table, as TOML places top-level
-# keys, and must be given exactly once.
+# Read a limits file's kit
 proc ::burlix::kit::limits_kit {path} {
     if {![file readable $path]} {
         error "burlix: limits file $path can't be read"
@@ -77,10 +74,7 @@ proc ::burlix::kit::limits_kit {path} {
     return [lindex $found 0]
 }
 
-# Read the corners of a limits file
-#
-# Only the [[corner]] tables are read. Every line inside them must be a
-# plain key = value pair, so that a corner can't be half understood.
+# Read a limits file's corners
 proc ::burlix::kit::corners {path} {
     if {![file readable $path]} {
         error "burlix: limits file $path can't be read"
@@ -146,7 +140,7 @@ proc ::burlix::kit::corner {corners name} {
     error "burlix: no corner named '$name'"
 }
 
-# Write the model header of a deck for one corner
+# Write a corner's model header
 proc ::burlix::kit::header {corner {vdd ""}} {
     if {$vdd eq ""} { set vdd [dict get $corner vdd] }
     set process [dict get $corner process]

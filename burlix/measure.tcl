@@ -2,7 +2,7 @@
 
 namespace eval ::burlix::measure {}
 
-# Refuse a figure that is not a finite number
+# Refuse a non-finite figure
 proc ::burlix::measure::finite {name value} {
     if {![::burlix::ngspice::finite $value]} {
         error "burlix: $name is '$value', not a number"
@@ -10,13 +10,10 @@ proc ::burlix::measure::finite {name value} {
     return [expr {double($value)}]
 }
 
-# Rectified current from three drain sources held at one voltage
-#
-# Copies of a device see the carrier at +A and at -A, and a third sees the
-# bias alone. Half the sum of the first two holds the even orders only, so the
-# capacitive drain current, far larger than the step, cancels sample by sample
-# before the averages are taken. The averages are currents into the drain
-# sources, so a larger drain current reads more negative.
+# Subtract the mean of the copies at +A and -A from the copy without
+# carrier. The mean holds only even orders, which cancels the capacitive
+# drain current, far larger than the step, sample by sample. The averages are
+# currents into the drain sources, so more drain current reads more negative.
 proc ::burlix::measure::rectified {plus minus still} {
     foreach name {plus minus still} {
         set $name [finite "the $name copy's average current" [set $name]]
@@ -24,7 +21,7 @@ proc ::burlix::measure::rectified {plus minus still} {
     return [expr {$still - ($plus + $minus) / 2.0}]
 }
 
-# Ratio of two figures of the same sign
+# Divide two figures
 proc ::burlix::measure::ratio {name numerator denominator} {
     set numerator [finite "the numerator of $name" $numerator]
     set denominator [finite "the denominator of $name" $denominator]
@@ -34,7 +31,7 @@ proc ::burlix::measure::ratio {name numerator denominator} {
     return [expr {$numerator / $denominator}]
 }
 
-# Peak-to-peak swing from the greatest and least value of a waveform
+# Find a waveform's swing
 proc ::burlix::measure::swing {top bottom} {
     set top [finite "the waveform's greatest value" $top]
     set bottom [finite "the waveform's least value" $bottom]
@@ -44,7 +41,7 @@ proc ::burlix::measure::swing {top bottom} {
     return [expr {$top - $bottom}]
 }
 
-# Distance between two gate voltages in sweep steps
+# Count sweep steps between voltages
 proc ::burlix::measure::steps_off {bias top step} {
     set bias [finite "the bias" $bias]
     set top [finite "the search's top" $top]
@@ -55,12 +52,10 @@ proc ::burlix::measure::steps_off {bias top step} {
     return [expr {abs($bias - $top) / $step}]
 }
 
-# Integrated noise of the current through a voltage source
+# Integrate a source's current noise
 #
-# The circuit's lines must hold the source and an input source for the
-# analysis. The current is read through a noiseless CCVS into 1 MOhm, because
-# ngspice takes only a voltage as the output of a noise analysis, so the
-# result is in amperes rms.
+# Read the current through a noiseless CCVS of 1 V/A, because ngspice takes
+# only a voltage as the output of a noise analysis.
 proc ::burlix::measure::current_noise {header lines source input band folder} {
     lassign $band low high
     set low [finite "the band's lower edge" $low]

@@ -3,7 +3,7 @@
 namespace eval ::burlix::ngspice {
     variable program ngspice
 
-    # Lines of an ngspice log that void a run
+    # Spot failures in a log
     variable failures {
         {(?i)\merror\M}
         {(?i)\mfatal\M}
@@ -17,10 +17,9 @@ namespace eval ::burlix::ngspice {
     }
 }
 
-# Run a deck in its own folder and return its figures
+# Run a deck in its own folder
 #
-# ngspice reads .spiceinit from the working folder, so the kit's copy goes
-# beside the deck. The copy also sets num_threads, because ngspice loads OSDI
+# Add num_threads=1 to the copied .spiceinit, because ngspice loads OSDI
 # devices on two OpenMP threads whatever OMP_NUM_THREADS says.
 proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
     variable program
@@ -39,7 +38,7 @@ proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
     close $channel
     ::burlix::write_text [file join $folder deck.sp] "$deck\n"
 
-    # Pin one thread and the kit for this run only
+    # Run ngspice in the folder
     set saved [array get ::env]
     set ::env(PDK) $kit
     set ::env(OMP_NUM_THREADS) 1
@@ -72,7 +71,7 @@ proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
 proc ::burlix::ngspice::first_failure {text fallback} {
     variable failures
     foreach line [split $text \n] {
-        # Skip the echoed title, which may name anything
+        # Skip the echoed deck title
         if {[string match {Circuit: *} $line]} continue
         foreach pattern $failures {
             if {[regexp $pattern $line]} { return [string trim $line] }
@@ -81,11 +80,7 @@ proc ::burlix::ngspice::first_failure {text fallback} {
     return $fallback
 }
 
-# Read name = value lines
-#
-# Every name asked for must appear exactly once with a finite number. The
-# at= or from= and to= fields that meas prints after the value are allowed.
-# A line that starts with such a name but does not read as one is an error.
+# Read the printed figures
 proc ::burlix::ngspice::figures {text names} {
     set result {}
     foreach line [split $text \n] {
@@ -110,10 +105,8 @@ proc ::burlix::ngspice::figures {text names} {
     return $result
 }
 
-# Assemble a deck from a title, a model header and netlist parts
-#
-# xschem ends a netlist with .end, which would stop ngspice in the middle of
-# the deck, so every .end is dropped and one is written last.
+# Drop every .end and write one last, because xschem ends each netlist with
+# .end, which would stop ngspice in the middle of the deck.
 proc ::burlix::ngspice::deck {title header parts} {
     set lines [list "* $title" $header]
     foreach part $parts {
@@ -126,10 +119,7 @@ proc ::burlix::ngspice::deck {title header parts} {
     return [join $lines \n]
 }
 
-# Read the columns that wrdata wrote
-#
-# Every row must hold the given number of values, each a number. With
-# wr_vecnames set, the first line names the vectors and is skipped.
+# Read a wrdata file
 proc ::burlix::ngspice::read_wrdata {path columns {named 0}} {
     if {![file readable $path]} {
         error "burlix: the run wrote no $path"
@@ -157,7 +147,7 @@ proc ::burlix::ngspice::read_wrdata {path columns {named 0}} {
     return $rows
 }
 
-# Tell a finite number from a word, NaN or infinity, which Tcl reads as doubles
+# Check for a finite number, because Tcl also reads NaN and Inf as doubles.
 proc ::burlix::ngspice::finite {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
         && ![string match -nocase *inf* $value]}]

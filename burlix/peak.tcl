@@ -1,22 +1,19 @@
 # Peak finder of d2Id/dVg2
 
 namespace eval ::burlix::peak {
-    # Drain voltage of a device under test
+    # Set the test drain voltage
     variable drain 0.6
 
-    # Gate step of every d2Id/dVg2 sweep, in V
+    # Set the sweep's gate step
     variable step 0.005
 
-    # Carrier of the device step, peak, with 100 points a period
+    # Set the carrier and sampling
     variable amplitude 0.02
     variable carrier 1e9
     variable points 100
 }
 
-# Find the greatest sample of a curve and refine it with a parabola
-#
-# The samples must be evenly spaced. A greatest sample at either end means
-# the curve has no peak inside the sweep, which is an error.
+# Find a curve's peak
 proc ::burlix::peak::peak {xs ys} {
     set count [llength $xs]
     if {$count != [llength $ys]} {
@@ -63,11 +60,11 @@ proc ::burlix::peak::peak {xs ys} {
     return [dict create x $x y $y index $best]
 }
 
-# Fit a parabola to the points around the greatest sample
+# Fit a parabola around the peak
 #
-# A least-squares fit over several points finds the top of a broad, slightly
-# noisy curve far more steadily than the three points nearest its greatest
-# sample.
+# Fit by least squares over several points, because the three points nearest
+# the greatest sample find the top of a broad, slightly noisy curve far less
+# steadily.
 proc ::burlix::peak::fit_peak {xs ys half} {
     set found [peak $xs $ys]
     set best [dict get $found index]
@@ -88,7 +85,7 @@ proc ::burlix::peak::fit_peak {xs ys half} {
         set t2 [expr {$t2 + $u * $u * $y}]
     }
 
-    # Solve the normal equations for y = a + b u + c u^2
+    # Solve the normal equations
     set det [expr {$n * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
     if {$det == 0} {
         error "burlix: the points around the peak do not fix a parabola"
@@ -106,7 +103,7 @@ proc ::burlix::peak::fit_peak {xs ys half} {
     return [dict create x [expr {$origin + $u}] y [expr {$a + $b * $u + $c * $u * $u}] index $best]
 }
 
-# Second derivative of sampled currents, on the inner points
+# Differentiate twice on inner points
 proc ::burlix::peak::second_derivative {xs ys} {
     set spacing [expr {[lindex $xs 1] - [lindex $xs 0]}]
     set inner {}
@@ -119,7 +116,7 @@ proc ::burlix::peak::second_derivative {xs ys} {
     return [list $inner $values]
 }
 
-# Peak of d2Id/dVg2 from a table, for a device of width w and length l
+# Find the d2Id/dVg2 peak in a table
 proc ::burlix::peak::table_peak {table w l {vds ""}} {
     variable drain
     if {$vds eq ""} { set vds $drain }
@@ -137,16 +134,13 @@ proc ::burlix::peak::table_peak {table w l {vds ""}} {
     return [dict create vgs $vgs current $current d2 [expr {$w * [dict get $found y]}]]
 }
 
-# Width that puts a current on the peak at length l
+# Size for a peak current
 proc ::burlix::peak::table_width {table l current {vds ""}} {
     set unit [table_peak $table 1.0 $l $vds]
     return [expr {$current / [dict get $unit current]}]
 }
 
-# Sweep the gate of one device and find its peak
-#
-# This refines a table's peak on the device itself, for fingers narrower or
-# wider than the table's.
+# Find a swept device's peak
 proc ::burlix::peak::sweep_peak {device w l ng corner folder {vds ""}} {
     variable drain
     variable step
@@ -160,7 +154,7 @@ proc ::burlix::peak::sweep_peak {device w l ng corner folder {vds ""}} {
     return [curve_peak $xs $ids]
 }
 
-# Peak of a swept current, with the current at the peak
+# Find a swept current's peak
 proc ::burlix::peak::curve_peak {xs ids} {
     lassign [second_derivative $xs $ids] inner d2
     set found [peak $inner $d2]
@@ -185,19 +179,17 @@ proc ::burlix::peak::interpolate {xs ys x} {
     error "burlix: $x lies outside the swept range"
 }
 
-# Read the x and y columns that wrdata wrote
+# Read wrdata x-y pairs
 proc ::burlix::peak::read_pairs {path} {
     set rows [::burlix::ngspice::read_wrdata $path 2]
     return [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
 }
 
-# Rectified current, nqs_ratio and noise of one device at its peak
+# Measure one device at its peak
 #
-# A single copy gave 3.1 nA for a 0.6/8 um device at 100 points a period,
-# where the balanced copies give 2.63 nA from 20 points a period up. The RF
-# model's charge nodes start far from their steady state, and a 0.6/8 um
-# device needed about 20 ns to reach it, so every copy settles for 50
-# periods before the average is taken.
+# Settle every copy for 50 periods before averaging, because the RF model's
+# charge nodes start far from steady state and a 0.6/8 um device needed about
+# 20 ns to reach it.
 proc ::burlix::peak::device_step {device w l ng vgs corner folder {band {10 20e3}}} {
     variable drain
     variable amplitude
@@ -208,7 +200,7 @@ proc ::burlix::peak::device_step {device w l ng vgs corner folder {band {10 20e3
     set settle [expr {50 * $period}]
     set finish [expr {60 * $period}]
 
-    # Drive three copies with each model
+    # Drive three copies per model
     set lines [list "vgp gp 0 dc $vgs sin($vgs $amplitude $carrier)" \
         "vgn gn 0 dc $vgs sin($vgs -$amplitude $carrier)" "vg0 g0 0 dc $vgs"]
     set measures {}
@@ -241,7 +233,7 @@ proc ::burlix::peak::device_step {device w l ng vgs corner folder {band {10 20e3
         error "burlix: the RF model of $device $w/$l has not settled ($dc1 A against $dc0 A)"
     }
 
-    # Integrate the drain noise over the baseband
+    # Integrate the baseband drain noise
     set lines [list "vg g 0 dc $vgs ac 1" "vd d 0 $drain" "XM1 d g 0 0 $device w=${w}u l=${l}u ng=$ng m=1"]
     set noise [::burlix::measure::current_noise $header $lines vd vg $band $folder-noise]
     return [dict create step $step0 step_rf $step1 \
@@ -249,7 +241,7 @@ proc ::burlix::peak::device_step {device w l ng vgs corner folder {band {10 20e3
         current $dc0 current_rf $dc1 noise $noise]
 }
 
-# Current of a diode-connected finger at a gate voltage
+# Measure a diode finger's current
 proc ::burlix::peak::diode_current {device w l vgs corner folder} {
     set lines [list "vg g 0 $vgs" "XM1 g g 0 0 $device w=${w}u l=${l}u ng=1 m=1" \
         ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control op \

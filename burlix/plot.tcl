@@ -5,9 +5,8 @@ namespace eval ::burlix::plot {
     variable drain 0.6
 }
 
-# Write the curves of one table at a few lengths as gnuplot data blocks
-#
-# Gate voltages below 0.1 V are left out, where junction leakage bends gm/gds.
+# Write gnuplot data from 0.1 V up, because junction leakage bends gm/gds
+# below it.
 proc ::burlix::plot::data {table path} {
     variable lengths
     variable drain
@@ -33,7 +32,7 @@ proc ::burlix::plot::data {table path} {
     close $channel
 }
 
-# Draw the four plots of one device at one corner
+# Draw a device's four plots
 proc ::burlix::plot::draw {device corner tables folder work} {
     variable lengths
     variable drain

@@ -3,7 +3,7 @@
 namespace eval ::burlix::schematic {
     variable version {v {xschem version=3.4.6 file_version=1.2}}
 
-    # Symbols of the kit and of xschem's library, with pin offsets
+    # Map device kinds to symbols
     variable symbols {
         nmos     {sg13g2_pr/sg13_lv_nmos.sym {d {20 -30} g {-20 0} s {20 30} b {20 0}}}
         pmos     {sg13g2_pr/sg13_lv_pmos.sym {d {20 30} g {-20 0} s {20 -30} b {20 0}}}
@@ -14,17 +14,17 @@ namespace eval ::burlix::schematic {
         capa     {capa.sym {p {0 -30} m {0 30}}}
     }
 
-    # Pitch of the generated drawing
+    # Set the drawing pitch
     variable pitch 200
     variable pin_step 40
 }
 
-# Format a size in metres for the kit's resistor and capacitor symbols
+# Format a size in metres
 proc ::burlix::schematic::metres {microns} {
     return [format %.6ge-6 $microns]
 }
 
-# Refuse a device size that is not a positive number
+# Refuse a non-positive size
 proc ::burlix::schematic::positive {name params keys {counts {}}} {
     foreach key [concat $keys $counts] {
         if {![dict exists $params $key]} {
@@ -40,7 +40,7 @@ proc ::burlix::schematic::positive {name params keys {counts {}}} {
     }
 }
 
-# Build the attribute text of one device
+# Build a device's attributes
 proc ::burlix::schematic::attributes {name kind params} {
     switch -- $kind {
         nmos - pmos { positive $name $params {w l} ng }
@@ -68,17 +68,13 @@ proc ::burlix::schematic::attributes {name kind params} {
     }
 }
 
-# Place a net label on a pin
+# Label a pin's net
 proc ::burlix::schematic::label {x y net index side} {
     set flip [expr {$side eq "right" ? 1 : 0}]
     return "C {lab_pin.sym} $x $y 0 $flip {name=l$index lab=$net}"
 }
 
-# Write a cell or testbench schematic
-#
-# Each device is {name kind pins params}, where pins maps a pin of the
-# symbol to a net. Nets are joined by labels, not wires, so that a change of
-# size never moves a connection.
+# Write a schematic
 proc ::burlix::schematic::write_schematic {path title ports devices {instances {}}} {
     variable version
     variable symbols
@@ -88,7 +84,7 @@ proc ::burlix::schematic::write_schematic {path title ports devices {instances {
     set lines [list $version G\ {} K\ {} V\ {} S\ {} E\ {}]
     lappend lines "T {$title} -400 -260 0 0 0.4 0.4 {}"
 
-    # Place the ports in a column
+    # Place ports in a column
     set y -200
     set index 0
     foreach {port direction} $ports {
@@ -97,7 +93,8 @@ proc ::burlix::schematic::write_schematic {path title ports devices {instances {
         incr y $pin_step
     }
 
-    # Place the devices in a row, each with its pin labels
+    # Join nets by labels rather than wires, so that a change of size never
+    # moves a connection.
     set x 0
     set labels 0
     foreach device $devices {
@@ -118,7 +115,7 @@ proc ::burlix::schematic::write_schematic {path title ports devices {instances {
         incr x $pitch
     }
 
-    # Place subcircuit instances, pins labelled by name
+    # Place the subcircuit instances
     foreach instance $instances {
         lassign $instance name symbol pin_positions pins
         lappend lines "C {$symbol} $x 0 0 0 {name=$name}"
@@ -132,9 +129,7 @@ proc ::burlix::schematic::write_schematic {path title ports devices {instances {
     ::burlix::write_text $path "[join $lines \n]\n"
 }
 
-# Lay out the pins of a cell symbol
-#
-# Inputs and supplies go on the left, outputs on the right, in port order.
+# Lay out a symbol's pins
 proc ::burlix::schematic::symbol_pins {ports} {
     variable pin_step
     set left {}
@@ -184,9 +179,9 @@ proc ::burlix::schematic::write_symbol {path title ports} {
 
 # Netlist a schematic with xschem
 #
-# xschem needs a .xschem folder in HOME, and runs that start together need
-# the undo buffer in memory, or some exit without a netlist. The kit's
-# xschemrc reads PDK, so it is set here for the run.
+# Make ~/.xschem and keep the undo buffer in memory, because xschem runs that
+# start together otherwise exit without a netlist. PDK is set because the
+# kit's xschemrc reads it.
 proc ::burlix::schematic::netlist {schematic outdir libraries {subckt 1}} {
     if {![file readable $schematic]} {
         error "burlix: schematic $schematic is missing"

@@ -8,16 +8,13 @@ namespace eval ::burlix::table {
     variable vgs_max 1.2
     variable width 1.0
 
-    # Quantities read from the model, per um of width where that applies
-    #
-    # The model's cgg, cgs and cgd leave out the overlap capacitances, which
-    # are read apart (cgsol, cgdol) and added, so that fT and the gate load
-    # match an AC run.
+    # Add the overlap capacitances (cgsol, cgdol) to cgg, cgs and cgd, because
+    # the model leaves them out and fT and the gate load must match an AC run.
     variable recorded {id gm gds cgg cgs cgd vth cgsol cgdol}
     variable derived {gm_id gm_gds ft id_w d2id}
     variable columns {l vds vgs id gm gds cgg cgs cgd vth gm_id gm_gds ft id_w d2id}
 
-    # Quantities interpolated on a log scale where they are positive
+    # Interpolate these logarithmically
     variable logarithmic {id gm gds cgg id_w ft}
 }
 
@@ -25,11 +22,10 @@ proc ::burlix::table::file_name {folder device corner} {
     return [file join $folder ${device}_$corner.tsv]
 }
 
-# Sweep one device at one corner into a table file
+# Sweep a device into a table file
 #
-# Every length is its own instance in one deck, so that one DC sweep covers
-# them all. Changing l with alterparam between runs was seen to leave the
-# length unchanged.
+# Give every length its own instance in one deck, because changing l with
+# alterparam between runs left the length unchanged.
 proc ::burlix::table::characterise {device corner folder {runs build/runs}} {
     variable devices
     variable lengths
@@ -88,7 +84,7 @@ proc ::burlix::table::characterise {device corner folder {runs build/runs}} {
     }
     set rows [::burlix::ngspice::read_wrdata [file join $run sweep.txt] [expr {1 + [llength $vectors]}] 1]
 
-    # Split the sweep into curves and write the table
+    # Split and write the curves
     set curves {}
     set count [vgs_count]
     foreach l $lengths index [lsearch -all $lengths *] {
@@ -119,10 +115,10 @@ proc ::burlix::table::vgs_count {} {
 }
 
 
-# Add the derived quantities to one curve
+# Derive the ratios of one curve
 #
-# d2Id/dVg2 is the central difference of the model's own gm, which is far
-# smoother than a second difference of the current.
+# Take d2Id/dVg2 as the central difference of the model's gm, because it is
+# far smoother than a second difference of the current.
 proc ::burlix::table::derive {curve} {
     variable vgs_step
     set count [llength $curve]
@@ -178,9 +174,6 @@ proc ::burlix::table::write_table {path device corner curves} {
 }
 
 # Read a table file
-#
-# The header, the column names, the row count and the end line must all be
-# right, so that a truncated or garbled table is refused rather than read.
 proc ::burlix::table::load {path} {
     variable columns
     variable loaded
@@ -241,7 +234,7 @@ proc ::burlix::table::load {path} {
         }
     }
 
-    # Index the curves by length and drain voltage
+    # Index the curves
     lassign [dict get $header vgs_v] vgs_first vgs_last vgs_step
     set count [expr {int(round(($vgs_last - $vgs_first) / $vgs_step)) + 1}]
     set lengths [dict get $header lengths_um]
@@ -275,7 +268,7 @@ proc ::burlix::table::load {path} {
     return $table
 }
 
-# Find the two table points around a value
+# Bracket a table value
 proc ::burlix::table::bracket {points value what} {
     set first [lindex $points 0]
     set last [lindex $points end]
@@ -299,7 +292,7 @@ proc ::burlix::table::column {quantity} {
     return $index
 }
 
-# Interpolate between two points, on a log scale for positive quantities
+# Interpolate between two points
 proc ::burlix::table::blend {quantity a b fraction} {
     variable logarithmic
     if {$quantity in $logarithmic && $a > 0 && $b > 0} {
@@ -308,7 +301,7 @@ proc ::burlix::table::blend {quantity a b fraction} {
     return [expr {$a + $fraction * ($b - $a)}]
 }
 
-# Value of a quantity on one curve at a gate voltage
+# Interpolate along one curve
 proc ::burlix::table::on_curve {table quantity l vds vgs} {
     set column [column $quantity]
     set curve [dict get $table curves $l $vds]
@@ -318,12 +311,11 @@ proc ::burlix::table::on_curve {table quantity l vds vgs} {
     return [blend $quantity [lindex $curve $k $column] [lindex $curve [expr {$k + 1}] $column] $fraction]
 }
 
-# Value of a quantity at one length, over the drain voltages
+# Interpolate across the drain voltages
 #
-# The three drain voltages nearest the point are joined by a parabola, on a
-# log scale for positive quantities. gds falls steeply through the knee of
-# saturation, so the drain voltages are 0.1 V apart, and with only 0.2, 0.6
-# and 1.0 V a PMOS lookup of gds at 0.4 V was seen 18 % high.
+# The table holds twelve drain voltages 0.1 V apart, because gds falls
+# steeply through the knee of saturation. With only 0.2, 0.6 and 1.0 V a
+# PMOS lookup of gds at 0.4 V read 18 % high.
 proc ::burlix::table::at_length {table quantity l vds vgs} {
     variable logarithmic
     set drains [dict get $table drains]
@@ -346,16 +338,15 @@ proc ::burlix::table::at_length {table quantity l vds vgs} {
     return [expr {$scaled ? exp($result) : $result}]
 }
 
-# Look up a quantity at a length, drain voltage and gate voltage
-#
-# The ratios gm/ID, gm/gds and fT are formed from the interpolated quantities
-# they are made of.
+# Look up a quantity
 proc ::burlix::table::lookup {table quantity l vds vgs} {
     set l [::burlix::decimal L $l]
     set vds [::burlix::decimal VDS $vds]
     set vgs [::burlix::decimal VGS $vgs]
     bracket [dict get $table drains] $vds "VDS"
     bracket [list 0 [dict get $table vgs_last]] $vgs "VGS"
+
+    # Form ratios from their parts
     switch -- $quantity {
         gm_id  { return [expr {[lookup $table gm $l $vds $vgs] / [lookup $table id $l $vds $vgs]}] }
         gm_gds { return [expr {[lookup $table gm $l $vds $vgs] / [lookup $table gds $l $vds $vgs]}] }
@@ -371,7 +362,7 @@ proc ::burlix::table::lookup {table quantity l vds vgs} {
     return [blend $quantity $low $high $fraction]
 }
 
-# Range of gm/ID over the gate voltages at one length and drain voltage
+# Find the gm/ID range
 proc ::burlix::table::gmid_range {table l vds} {
     set values [gmid_curve $table $l $vds]
     set least [lindex $values 0]
@@ -392,11 +383,10 @@ proc ::burlix::table::gmid_curve {table l vds} {
     return $values
 }
 
-# Gate voltage at which gm/ID takes a value
+# Find the gate voltage of a gm/ID
 #
-# gm/ID falls from weak to strong inversion, but leakage makes it fall again
-# at the lowest gate voltages. The search therefore runs down from strong
-# inversion and takes the first crossing, which is the one on the usable side.
+# Search down from strong inversion and take the first crossing, because
+# leakage makes gm/ID fall again at the lowest gate voltages.
 proc ::burlix::table::vgs_at_gmid {table l vds gmid} {
     set gmid [::burlix::decimal gm/ID $gmid]
     set values [gmid_curve $table $l $vds]
@@ -412,7 +402,7 @@ proc ::burlix::table::vgs_at_gmid {table l vds gmid} {
     error "burlix: gm/ID $gmid is not reached at L = $l um (the table spans [format %.2f $least] to [format %.2f $greatest])"
 }
 
-# Look up a quantity at a gm/ID, as a gm/ID design expects
+# Look up at a gm/ID
 proc ::burlix::table::lookup_gmid {table quantity l vds gmid} {
     return [lookup $table $quantity $l $vds [vgs_at_gmid $table $l $vds $gmid]]
 }

@@ -26,12 +26,12 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - With a current-source load the drain step does not depend on the bias current and grows towards weak inversion, so a detector at a quarter of its peak current gave a larger step than one at the peak.
      - high
      - The drain works into an rppd transimpedance resistor that sets the output resistance. The detbias search measures the rectified current with the drain held by a DC source. The fault biases the detector on the low-current side, where d2Id/dVg2 is a quarter of its peak.
-     - wurx_detector is drawn with the transimpedance resistor, and its operating-point test checks the drain against the resistor's share of the current. The detbias bench holds the drain with a DC source and meets detector_bias at every corner on the extracted cell, and the fault's detbias entry is caught. Its pattern entry waits for the pattern bench and stays listed (wurx:faults:detector_bias_quarter).
+     - wurx_detector is drawn with the transimpedance resistor. Its drain test (detector-drain in tests/detector.test) makes RT carry about 40 nA and holds the drain's rise within 3 % of RT times that current, so RT at twice or at no value fails it. The detbias bench holds the drain with a DC source and meets detector_bias at every corner on the extracted cell with wire resistance, and the fault's detbias entry is caught. Its pattern entry waits for the pattern bench and stays listed (wurx:faults:detector_bias_quarter).
    * - 4
      - The no-carrier run counted only rising edges after the valid time, so a receiver whose data rose during the ramp and stayed high scored no wakes.
      - high
      - A wake is a rising edge after the valid time, plus one if data is high at the valid time. canceller_cap_short is entered against the pattern row alone.
-     - The falsewake row, a stuck-high case in the measurement tests, and the canceller_cap_short fault. Comes with a later issue, and stays listed (burlix:todo:bench_falsewake, wurx:faults:canceller_cap_short).
+     - The falsewake row, a stuck-high case in the measurement tests, and the canceller_cap_short fault. Comes with a later issue, and stays listed (burlix:todo:bench_falsewake). The fault's entry comes with the canceller that it guards (burlix:todo:cell_canceller).
    * - 5
      - The CI budget counted 15 minutes of sign-off simulation, while the locked rows, stretch rows and fault re-runs need 71 to 102 minutes on two cores.
      - high
@@ -46,7 +46,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - The kit's default MOS model is quasi-static, so a comparison of the chain at 1 GHz and at 10 MHz could not fail.
      - medium
      - The carrier bench compares rfmode=1 with rfmode=0 at 1 GHz (nqs_ratio) on the detector cell, and the detector study states the 1 GHz loss.
-     - The carrier bench prints nqs_ratio at tt on the extracted cell, and the detector study (doc/detector_study.rst) measures it for every candidate. No candidate loses rectification at 1 GHz, and the study notes why the kit's RF model overstates the ratio of narrow fingers.
+     - The nqs bench tries nqs_ratio at tt on the extracted cell, where the RF model does not start once wire resistance is extracted, so sign-off prints it as not measured. On the schematic it gives 1.225, equal to that of the detector device alone (tests/measure.test). The detector study (doc/detector_study.rst) measures it for every candidate. No candidate loses rectification at 1 GHz, and the study notes why the kit's RF model overstates the ratio of narrow fingers.
    * - 8
      - The curvature at the true derivative peak is far below the assumed value, the gated loop removes part of the step before data rises, and at ff_hot the step fell below a threshold that grew with temperature.
      - high
@@ -110,3 +110,61 @@ A second reading of the plan found six more cases. The table gives the finding o
      - A tenth-of-the-step ripple limit at the detector's output forces a short-form carrier near 40 MHz, which breaks the pattern bench's time.
      - The limit applies at the chain's output, after the chain has filtered the ripple.
      - The rule moves to the chain. At 2 MHz the ripple at vd is about four times the step (carrier bench, ripple_mv), and the rule is part of burlix:todo:bench_pattern. Without CREP the short form also lost 7 % of the step to the replica's own rectification, which CREP removes.
+
+Review of the chain revision
+----------------------------
+
+The plan's revision for the rest of the chain was read once more, and four findings were added. None of their parts is built yet, so each keeps its rows in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 13
+     - At power-up the gate charges through the feed with a 15 us time constant, so the boost walks towards a moving target and a sample that balances near the start state holds data high.
+     - A start-up timer in wurx_bias holds the receiver in acquisition, bypasses the feed and lets the loop integrate both ways until it expires within 150 us. The powerup bench adds a sample next to the start state.
+     - Not built. burlix:todo:acquisition_timer, wurx:spec:powerup and wurx:spec:mc_powerup.
+   * - 14
+     - The detector cell's output noise is three times the detector's own, so the old sensitivity budget refused every sizing.
+     - The budget's inequalities take E as the sum of offset, droop and 4.5 times the chain's noise, and the detector is judged by the cell's output noise and imbalance.
+     - Not built. burlix:todo:detector_cell_noise and burlix:todo:chain_sizing.
+   * - 15
+     - Mismatch ran only at tt, while the threshold follows the step and offsets stay fixed.
+     - One mismatch bench per sample, run at tt by the locked rows and at ss_cold and ff_hot by mc_detect, mc_wake and mc_powerup.
+     - The rows mc_detect, mc_wake and mc_powerup are written in signoff/wurx.toml and stay listed until the bench exists (burlix:todo:bench_mismatch_extremes).
+   * - 16
+     - The ripple row gated nothing, and a lower short-form carrier would be rectified by the first gain stage.
+     - The row carrier_equivalence holds the chain output step of the short-form carrier within 5 % of that of its rectified current.
+     - The row is written in signoff/wurx.toml and stays listed until the top cell and its bench exist (burlix:todo:bench_equivalence).
+
+Repairs after the detector release
+----------------------------------
+
+A trial of the detector release with bad input and independent decks found faults in Burlix itself. Those that touch the findings above are listed here with the test that now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 32
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The drain test allowed 1 mV where RT's share of the drain was 0.5 mV, so it passed with RT doubled or removed (finding 3).
+     - The test drives about 40 nA through RT and holds the drain's rise within 3 % of the hand figure.
+     - detector-drain in tests/detector.test.
+   * - The detector fault moved the bias through a switch in the product (bias_point), which the product carried only for the fault (finding 3).
+     - The product knows only the peak. The fault's patch adds the step to a quarter of the peak to the bias law of a copy.
+     - The fault detector_bias_quarter_detbias, which sign-off catches on detector_bias.
+   * - Sign-off extracted the cells without wire resistance, while the specification asks for R and C extraction.
+     - wurx_detector is extracted with parasitics = "rc", and detbias and carrier run on that netlist.
+     - The detector_bias and carrier_ratio rows of sign-off.
+   * - Fault entries for canceller_cap_short and guard_ring_removed stood in sign-off without the parts that they guard (finding 4).
+     - The entries are removed until the canceller and the guard-ring check exist.
+     - burlix:todo:cell_canceller and burlix:todo:guard_ring_check.
+   * - A bench ran on a netlist older than the design that it was built from, and printed figures of the old design.
+     - Every bench refuses a netlist or bias file older than any design file, and names it.
+     - The stale tests in tests/command.test.

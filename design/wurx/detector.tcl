@@ -1,29 +1,28 @@
 # wurx_detector sizes, cell and benches
 
 namespace eval ::wurx::detector {
-    # Drain voltage at the operating point, and the gate step of every sweep
+    # Set drain voltage and step
     variable drain 0.6
     variable step 0.005
 
-    # Carrier of the sensitivity row, peak, at 1 GHz with 100 points a period
+    # Set the 1 GHz carrier
     variable amplitude 0.02
     variable carrier 1e9
     variable points 100
 
-    # Short-form carrier of the chain's benches, with 20 points a period
+    # Set the short-form carrier
     variable short_form 2e6
     variable short_points 20
 
     variable bias_file build/design/detector_bias.tcl
 }
 
-# Read the study's choice of finger
+# Read the chosen finger
 source [file join [file dirname [info script]] detector_size.tcl]
 
 # Size the rest of the cell
 #
-# The load mirrors its diode input load_ratio times onto the drain. Both
-# resistors are strings of rppd segments of one length, so that they share
+# Build both resistors from rppd segments of one length, so that they share
 # one array in the layout.
 namespace eval ::wurx::detector {
     variable sizes [dict merge $choice [dict create \
@@ -47,10 +46,8 @@ namespace eval ::wurx::detector {
         cap_w length cap_l length caps count replica_caps count vref volts
     }
 
-    # Study of the detector's size
-    #
-    # The cell's budget of 1.2 uA holds the detector, its replica of half its
-    # size and the load's diode input, so the detector may take 1.2 / 1.625 uA.
+    # Give the detector 1.2 / 1.625 uA, because the cell's 1.2 uA budget also
+    # feeds its half-size replica and the load's diode input.
     variable study [dict create \
         corner tt \
         budget_ua [expr {1.2 / (1 + 1 / 2.0 + 1 / 8.0)}] \
@@ -60,10 +57,9 @@ namespace eval ::wurx::detector {
 
 # Build the cell
 #
-# CREP holds the replica's node still against the carrier that comes back
-# through the feed. Without it a 2 MHz carrier reached the replica at half
-# its amplitude, and its rectification lowered the gate's bias so that the
-# detector gave 7 % less than at 1 GHz.
+# Add CREP to hold the replica's node still against the carrier that comes
+# back through the feed, because the replica's own rectification otherwise
+# lowered the gate's bias at 2 MHz.
 proc ::wurx::detector::cell {sizes} {
     dict with sizes {}
     set ports {vdd inout vss inout rf in vref in irep in iload in vd out}
@@ -87,12 +83,11 @@ proc ::wurx::detector::cell {sizes} {
     return [dict create ports $ports devices $devices]
 }
 
-# Operating-point bench
+# Build the operating-point bench
 #
-# The replica and the load input take the currents of the bias law at the
-# bench's corner, so that no current flows in the transimpedance resistor at
-# balance. The gate is coupled to a grounded source through 10 pF, as by the
-# off-chip network.
+# Feed the replica and the load input from the corner's bias law, so that no
+# current flows in RT at balance. Couple the gate through 10 pF, as the
+# off-chip network does.
 proc ::wurx::detector::op_bench {sizes} {
     set sources {
         {VDD vsource {p vdd m 0} {value "{vdd}"}}
@@ -117,10 +112,7 @@ proc ::wurx::detector::op_params {corner} {
         iload [expr {[dict get $law detector] / [dict get $sizes load_ratio]}]]
 }
 
-# Results of the operating point for CACE
-#
-# Each is an ngspice expression of the figures that the bench's control
-# script computes, in SI units as CACE expects.
+# Express CACE results in SI
 proc ::wurx::detector::op_results {sizes} {
     set finger_ratio [expr {double([dict get $sizes fingers]) / [dict get $sizes replica_fingers]}]
     set load_ratio [dict get $sizes load_ratio]
@@ -135,11 +127,7 @@ proc ::wurx::detector::op_results {sizes} {
         vd_offset {vd_v - v(vref)}]
 }
 
-# Bias law at each corner
-#
-# The bias sits on the peak of d2Id/dVg2 of the cell's detector fingers. The
-# replica's current is that of its own diode at the peak's gate voltage,
-# which is what the bias cell must deliver there.
+# Find each corner's bias law
 proc ::wurx::detector::bias_law {sizes corners folder} {
     dict with sizes {}
     set law {}
@@ -177,7 +165,7 @@ proc ::wurx::detector::write_bias {design path {runs build/runs}} {
     return $path
 }
 
-# Read the bias law at one corner
+# Read a corner's bias law
 proc ::wurx::detector::bias {corner} {
     variable bias_file
     ::burlix::design::fresh $bias_file "make views or bin/burlix bias rebuilds it"
@@ -191,14 +179,12 @@ proc ::wurx::detector::bias {corner} {
 
 # Study the detector's size
 #
-# Every candidate is swept on its own to find its peak, because the tables
-# hold fingers of 1 um and narrow fingers carry a different current per um.
-# The candidates of the budget current come from the tables at each length,
-# refined once on the device. Lengths stop at the model's valid 10 um.
+# Sweep every candidate for its own peak, because the tables hold fingers of
+# 1 um and narrow fingers carry a different current per um.
 proc ::wurx::detector::study {corner tables budget fixed lengths folder} {
     set table [::burlix::table::load [::burlix::table::file_name $tables sg13_lv_nmos [dict get $corner name]]]
 
-    # Size the budget candidates, stepping down by 10 nm until they fit
+    # Size the budget candidates
     set candidates $fixed
     foreach l $lengths {
         set w [::burlix::peak::table_width $table $l $budget]
@@ -214,7 +200,7 @@ proc ::wurx::detector::study {corner tables budget fixed lengths folder} {
         }
     }
 
-    # Measure every candidate on its peak
+    # Measure candidates at their peaks
     set rows {}
     foreach candidate $candidates {
         lassign $candidate w l
@@ -234,7 +220,7 @@ proc ::wurx::detector::study {corner tables budget fixed lengths folder} {
     return [list $rows [choose $rows]]
 }
 
-# Choose the row of best step to noise among those that fit
+# Choose the best fitting row
 proc ::wurx::detector::choose {rows} {
     set best ""
     foreach row $rows {
@@ -249,16 +235,14 @@ proc ::wurx::detector::choose {rows} {
     return $best
 }
 
-# Split the choice into the cell's fingers
-#
-# The detector is two fingers and the replica one finger of the same size.
+# Split the choice into fingers
 proc ::wurx::detector::size_cell {choice} {
     set fingers 2
     return [dict create finger_w [expr {round(100.0 * [dict get $choice w] / $fingers) / 100.0}] \
         l [dict get $choice l] fingers $fingers replica_fingers 1]
 }
 
-# Run the study and write its choice, table and plot
+# Run and record the study
 proc ::wurx::detector::write_study {design folder {runs build/runs}} {
     variable study
     set corner [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] \
@@ -288,7 +272,7 @@ proc ::wurx::detector::write_study {design folder {runs build/runs}} {
     }
     ::burlix::write_text [file join $folder detector_study.tsv] "[join $lines \n]\n"
 
-    # Write the table for the document
+    # Write the document table
     set lines [list ".. Generated by bin/burlix study. Run make study and make save-study to renew it." "" \
         ".. list-table::" "   :header-rows: 1" "" "   * - W/L (um)" "     - Current at the peak" \
         "     - (d2Id/dVg2)/Id" "     - Step at 20 mV" "     - nqs_ratio" "     - Noise, 10 Hz to 20 kHz" \
@@ -332,7 +316,7 @@ proc ::wurx::detector::plot_study {table folder} {
     return $png
 }
 
-# Ports of a cell, in the order of its .subckt line
+# Read a cell's subckt ports
 proc ::wurx::detector::ports {netlist cell} {
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $netlist -> ports]} {
         error "burlix: the netlist has no subcircuit $cell"
@@ -340,7 +324,7 @@ proc ::wurx::detector::ports {netlist cell} {
     return [regexp -inline -all {\S+} [regsub -all {\s+\S+=\S+} $ports {}]]
 }
 
-# Place the cell with its ports on the given nets
+# Instantiate the cell
 proc ::wurx::detector::instance {name netlist nets} {
     set pins {}
     foreach port [ports $netlist wurx_detector] {
@@ -352,12 +336,11 @@ proc ::wurx::detector::instance {name netlist nets} {
     return "$name [join $pins] wurx_detector"
 }
 
-# Turn the detector's NMOS devices to the kit's RF model
+# Switch the detector to the RF model
 #
-# Only the devices whose gate is rf, or a piece of it (rf__*) in a netlist
-# with wire resistance, change. The replica keeps the default model, because
-# the RF model's DC current differs from the default's at the replica's low
-# drain voltage, which moved the bias by 25 % of current.
+# Match gates on rf and on its pieces (rf__*) in an extracted netlist. Leave
+# the replica on the default model, because at its low drain voltage the RF
+# model's DC current differs and moved the bias by 25 % of current.
 proc ::wurx::detector::rf_model {netlist} {
     set lines {}
     set changed 0
@@ -379,9 +362,9 @@ proc ::wurx::detector::rf_model {netlist} {
 
 # Sweep the gate with the drain held
 #
-# The load's gate is tied to vdd, which turns it off, and vref sits at the
-# drain voltage, so the drain source carries the detector's current alone.
-# A load input left open instead stalled the sweep's convergence.
+# Turn the load off by tying its input to vdd, because an open load input
+# stalled the sweep's convergence. vref sits at the drain voltage, so the
+# drain source carries the detector's current alone.
 proc ::wurx::detector::cell_sweep {header netlist bias folder} {
     variable drain
     variable step
@@ -397,7 +380,7 @@ proc ::wurx::detector::cell_sweep {header netlist bias folder} {
     return [::burlix::peak::curve_peak $xs $ids]
 }
 
-# Find the gate voltage that the cell's own replica makes
+# Find the replica's gate voltage
 proc ::wurx::detector::cell_bias {header netlist sizes bias folder} {
     variable drain
     set replica [dict get $bias replica]
@@ -411,14 +394,13 @@ proc ::wurx::detector::cell_bias {header netlist sizes bias folder} {
     return [::burlix::ngspice::run $folder $deck {vgate vdrain}]
 }
 
-# Rectified current of the cell at a staircase of gate biases
+# Search a staircase of gate biases
 #
-# The third copy without carrier cancels what every copy shares. Each bias
-# step drives the slow nodes of the extracted resistors, whose coupling to
-# the drain carried up to 0.8 nA when the DC sweep served as the baseline.
-# Each bias settles for two periods after a 100 ps edge and is averaged over
-# ten, because five left the curve ragged by 2 pA against a rectified current
-# that changes by about 10 pA near its top.
+# Subtract a third copy without carrier rather than the DC sweep, because
+# each bias step drives the slow nodes of the extracted resistors, whose
+# coupling to the drain carried up to 0.8 nA. Average each bias over ten
+# periods, because five left the curve ragged by 2 pA near a top that
+# changes by about 10 pA.
 proc ::wurx::detector::cell_search {header netlist bias biases frequency points folder {settle 2} {average 10}} {
     variable drain
     variable amplitude
@@ -440,7 +422,7 @@ proc ::wurx::detector::cell_search {header netlist bias biases frequency points 
     }
     set finish [expr {[llength $biases] * $window}]
 
-    # Drive three copies of the cell
+    # Drive three cell copies
     set lines [list "vsupply vdd 0 {vdd}" "vbias bias 0 pwl([join $pwl])" \
         "vplus rfp bias sin(0 $amplitude $frequency)" "vminus rfn bias sin(0 -$amplitude $frequency)" \
         "vzero rfz bias 0"]
@@ -453,7 +435,7 @@ proc ::wurx::detector::cell_search {header netlist bias biases frequency points 
     lappend lines ".options reltol=1e-5 abstol=1e-12 vntol=1e-9 klu" .control \
         "tran $tstep $finish 0 $tstep"
 
-    # Average each copy over each bias
+    # Average each copy per bias
     set names {}
     for {set k 0} {$k < [llength $biases]} {incr k} {
         set from [expr {$k * $window + $settle * $period}]
@@ -476,11 +458,7 @@ proc ::wurx::detector::cell_search {header netlist bias biases frequency points 
     return [list $steps $currents]
 }
 
-# Prove the detector's bias against a transient search
-#
-# steps_off is the distance, in sweep steps, from the gate voltage that the
-# cell's replica makes to the top of the search. The distance from the peak
-# of the d2Id/dVg2 sweep is printed beside it.
+# Check the bias by search
 proc ::wurx::detector::detbias {header netlist sizes law folder {reach 4}} {
     variable step
     variable carrier
@@ -488,7 +466,7 @@ proc ::wurx::detector::detbias {header netlist sizes law folder {reach 4}} {
     set sweep [cell_sweep $header $netlist $law $folder/sweep]
     set bias [cell_bias $header $netlist $sizes $law $folder/bias]
 
-    # Centre the search on the sweep's peak, on the sweep's own points
+    # Centre on the sweep's peak
     set xs [dict get $sweep xs]
     set centre 0
     for {set k 0} {$k < [llength $xs]} {incr k} {
@@ -502,7 +480,7 @@ proc ::wurx::detector::detbias {header netlist sizes law folder {reach 4}} {
         error "burlix: the d2Id/dVg2 peak at [dict get $sweep vgs] V lies too near the end of the sweep"
     }
 
-    # Search the biases about it
+    # Search the nearby biases
     set biases [lrange $xs $first $last]
     lassign [cell_search $header $netlist $law $biases $carrier $points $folder/search] rectified
     set best [::burlix::peak::fit_peak $biases $rectified 3]
@@ -520,11 +498,10 @@ proc ::wurx::detector::detbias {header netlist sizes law folder {reach 4}} {
         biases $biases rectified $rectified]
 }
 
-# Rectified current of the cell at its own bias
+# Rectify at the cell's own bias
 #
-# The carrier reaches the gate through the 10 pF coupling capacitor of the
-# off-chip network, so the cell's replica and feed set the bias as they do
-# in the receiver. The drains are held and the loads off, as in the search.
+# Couple the carrier through 10 pF, as the off-chip network does, so that the
+# replica and feed set the bias as in the receiver.
 proc ::wurx::detector::cell_rectified {header netlist bias frequency points settle average folder} {
     variable drain
     variable amplitude
@@ -553,12 +530,11 @@ proc ::wurx::detector::cell_rectified {header netlist bias frequency points sett
         idet [expr {-[dict get $figures still]}]]
 }
 
-# Carrier ripple at the output with the real load
+# Measure the output ripple
 #
-# The drain settles through RT and CBYP for five time constants of 2 us
-# before the last period is read. Its DC level goes on moving for tens of
-# microseconds, as the carrier shifts the gate through the coupling capacitor
-# and the feed, but the ripple does not.
+# Read the last period after 10 us, five RT-CBYP time constants. The DC level
+# drifts for tens of microseconds as the carrier shifts the gate through the
+# coupling capacitor and the feed, but the ripple does not.
 proc ::wurx::detector::cell_ripple {header netlist sizes bias frequency points folder {settle 10e-6}} {
     variable amplitude
     set period [expr {1.0 / $frequency}]
@@ -581,7 +557,7 @@ proc ::wurx::detector::cell_ripple {header netlist sizes bias frequency points f
         [dict get $figures bottom]]}]]
 }
 
-# Compare the rectified current at the short form and at 1 GHz
+# Compare the two carriers
 proc ::wurx::detector::carrier {header netlist sizes bias folder} {
     variable carrier
     variable points
@@ -598,12 +574,11 @@ proc ::wurx::detector::carrier {header netlist sizes bias folder} {
         idet_ua [expr {1e6 * [dict get $fast idet]}]]
 }
 
-# Compare the RF model with the default one at 1 GHz
+# Compare the RF model with the default
 #
-# The gate is driven at the replica's bias, because with the RF model on the
-# floating gate node the detector settled to 25 % more DC current. The RF
-# model's charge nodes settle for 50 periods, and its DC current must then
-# match the default model's.
+# Drive the gate at the replica's bias, because with the RF model on the
+# floating gate node the detector settled to 25 % more DC current. Settle for
+# 50 periods, because the RF model's charge nodes start far from steady state.
 proc ::wurx::detector::nqs {header netlist sizes bias folder} {
     variable carrier
     variable points
@@ -617,7 +592,7 @@ proc ::wurx::detector::nqs {header netlist sizes bias folder} {
         vgate_v $gate default_na [expr {1e9 * $qs}] rf_na [expr {1e9 * $rf}]]
 }
 
-# Commands of the detector
+# Handle the detector commands
 
 proc ::wurx::detector::run_study {design options} {
     lassign [write_study $design build/study] rows choice sizes
@@ -652,7 +627,7 @@ proc ::wurx::detector::run_nqs {design options} {
     print [nqs $header $netlist $sizes [bias $corner] $folder]
 }
 
-# Write the document tables of the plain path
+# Report the plain-path tables
 proc ::wurx::detector::run_report {design options} {
     set folder [dict get $options folder]
     if {$folder eq ""} { set folder build/doc }
@@ -671,7 +646,7 @@ proc ::wurx::detector::run_report {design options} {
         {Corner {Peak gate voltage} {Detector current} {Replica current}} $rows]
     puts "burlix: wrote $path"
 
-    # Run the operating point at every corner
+    # Run the operating point
     set rows {}
     foreach corner $corners {
         set figures [::burlix::design::run_bench $design wurx_detector_op $corner]
@@ -685,10 +660,7 @@ proc ::wurx::detector::run_report {design options} {
     puts "burlix: wrote $path"
 }
 
-# Write the document table of the detector's sign-off benches
-#
-# The figures are read from the command logs that signoff keeps of each
-# bench and corner, so a missing log or figure stops the report.
+# Report the sign-off benches
 proc ::wurx::detector::run_report_signoff {design options} {
     set folder [dict get $options folder]
     if {$folder eq ""} { set folder build/doc }
@@ -710,7 +682,7 @@ proc ::wurx::detector::run_report_signoff {design options} {
     puts "burlix: wrote $path"
 }
 
-# Format an RST list table with a line that names its generator
+# Format an RST list table
 proc ::wurx::detector::table {source headings rows} {
     set lines [list ".. Generated by $source." "" ".. list-table::" "   :header-rows: 1" ""]
     foreach row [linsert $rows 0 $headings] {

@@ -6,12 +6,12 @@ namespace eval ::wurx {
 
 source [file join [file dirname [info script]] detector.tcl]
 
-# Collect the sizes that the loader checks
+# Collect the checked sizes
 namespace eval ::wurx {
     variable sizes [dict create detector $detector::sizes]
     variable kinds [dict create detector $detector::kinds]
 
-    # Commands of the receiver's own benches and studies
+    # Declare the receiver's commands
     variable commands {
         study   {spec {} run ::wurx::detector::run_study}
         bias    {spec {} run ::wurx::detector::run_bias}
