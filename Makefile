@@ -99,7 +99,7 @@ test: views tables cace-install
 	tclsh tests/all.tcl
 
 # Run the own tests, then sign-off, then print what is still open
-check: views tables study report
+check: views tables study report cace-install
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/wurx.toml || status=1; \
