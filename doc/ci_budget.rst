@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a machine with two cores. The table gives the measured time of each step that exists so far, from the commands in the second column on a machine of the kind CI runs on. Single runs were timed on one core, and sign-off's own times are those it printed with eight cores free.
+CI must finish within 60 minutes on a machine with two cores. The table gives the measured time of each step that exists so far. The whole run and the sign-off steps are from ``.ci/run`` on a clean clone held to two cores with ``taskset -c 2,3``, while another two-core build ran on two other cores of the same machine. Single commands were timed on one core.
 
 .. list-table::
    :header-rows: 1
@@ -15,70 +15,70 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      - ``apt-get install tcl make patch rsync gnuplot-nox``
      -
      - 5 s
-     - 4 min
+     - 2 min with CACE
    * - CACE install
      - ``make cace-install``
      - pip into build/venv
      - 34 to 39 s
-     - in the 4 min above
-   * - schematics and netlists
-     - ``make netlists``
-     - 2 views, 2 netlists
-     - 0.3 s
-     - 4 min with the layouts
+     - in the 2 min above
+   * - schematics, netlists, bias law and the operating point at tt
+     - ``make``
+     - 2 views, 2 netlists, the layout, 11 ngspice runs
+     - 4 s on two cores
+     - 2 min with the layouts
    * - layouts
      - ``make layouts``
      - 1 cell (Magic and the EXTBlock step)
-     - 2 s
-     -
-   * - bias law
-     - ``bin/burlix bias``
-     - 10 ngspice runs
      - 2 s
      -
    * - device tables
      - ``make tables``
      - 10 tables, one ngspice process each
      - 50 s on one core, 28 s on two
-     - 3 min of CPU
+     - 1 min of CPU
    * - detector study
      - ``make study``
      - 11 candidates, 33 ngspice runs
      - 32 s
      -
-   * - CACE datasheet
-     - ``bin/burlix datasheet cace/wurx_detector.yaml``
-     - 20 ngspice runs
-     - 9 s
-     - 5 min with the short benches
+   * - document tables
+     - ``make report``
+     - 5 operating points
+     - 1 s
+     -
    * - own tests
      - ``tclsh tests/all.tcl``
-     - 167 tests, about 60 ngspice runs and three CACE runs
-     - 31 s
-     - 8 min
+     - 291 tests, more than 50 ngspice runs, three CACE runs and 43 runs of bin/burlix, most of them in copies of the tree
+     - 46 s
+     - 3 min of CPU
    * - sign-off DRC, LVS and extraction
      - ``signoff run signoff/wurx.toml``
-     - 1 cell
-     - 29 s
-     - 6 min for 6 cells
+     - 1 cell, extracted with wire resistance
+     - 18 s
+     - 4 min of CPU for 6 cells
    * - detbias
      - ``bin/burlix detbias CORNER`` on the extracted cell
      - 5 corners, 3 ngspice runs each
-     - 50 s a corner, 4.2 min in all
-     - 6 min with supply, hysteresis, carrier and noise
+     - 38 to 47 s a corner
+     - 6 min of CPU with carrier
    * - carrier
      - ``bin/burlix carrier CORNER`` on the extracted cell
-     - 5 corners, 4 to 7 ngspice runs each
-     - 79 s at tt with the RF model, 8 s at the others
+     - 5 corners, 3 ngspice runs each
+     - 6 to 7 s a corner
+     - in the 6 min above
+   * - nqs
+     - ``bin/burlix nqs`` on the extracted cell at tt
+     - 3 ngspice runs, the last of which does not start
+     - 27 s
      - in the 6 min above
    * - faults
      - sign-off's fault runs
-     - 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias)
-     - 313 s
-     - 10 min
+     - 4 entries, 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias)
+     - 212 s
+     - 12 min of CPU
 
-The whole sign-off run took 7.0 min with eight cores (15 min of CPU). On two cores its simulations take about 8 min. The ten tables took 21 s with one job for each of eight cores. Most of a table's 5 s goes into reading the sweep and writing the table in Tcl, and 1.5 s into ngspice.
+``.ci/run`` took 497 s in all on two cores, of which the specification rows took 148 s and the fault runs 212 s.
 
-detbias is the dearest bench. It simulates three copies of the extracted cell, whose 77 rppd segments make the matrix large, for 108 ns at 10 ps. Two measures keep it near a minute: each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads, and the cell benches use the KLU solver, which factors this matrix sixteen times faster than the default one. KLayout's DRC deck takes most of the DRC, LVS and extraction step, and grows with the drawn area.
+detbias is the dearest bench. It simulates three copies of the extracted cell, whose 77 rppd segments and 463 wire resistors make the matrix large, for 108 ns at 10 ps. Wire resistance made it about 1.5 times slower than the extraction with capacitance alone, which took 19 to 29 s a corner in a sign-off run held to three cores. Two measures keep it near half a minute: each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads, and the cell benches use the KLU solver, which factors this matrix sixteen times faster than the default one. KLayout's DRC deck takes most of the DRC, LVS and extraction step, and grows with the drawn area.
 
 The plan's budget for the pattern, power-up and no-carrier runs is still unspent, because those benches are not built yet.
