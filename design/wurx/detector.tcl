@@ -606,25 +606,12 @@ proc ::wurx::detector::run_bias {design options} {
     puts "burlix: wrote [write_bias $design $bias_file]"
 }
 
-proc ::wurx::detector::run_detbias {design options} {
+# Run detbias, carrier or nqs on the cell
+proc ::wurx::detector::run_cell_bench {name design options} {
     variable sizes
-    lassign [::burlix::command::cell_bench $design $options wurx_detector detbias] corner header netlist folder
-    puts "burlix: detbias bench of wurx_detector at $corner"
-    print [detbias $header $netlist $sizes [bias $corner] $folder]
-}
-
-proc ::wurx::detector::run_carrier {design options} {
-    variable sizes
-    lassign [::burlix::command::cell_bench $design $options wurx_detector carrier] corner header netlist folder
-    puts "burlix: carrier bench of wurx_detector at $corner"
-    print [carrier $header $netlist $sizes [bias $corner] $folder]
-}
-
-proc ::wurx::detector::run_nqs {design options} {
-    variable sizes
-    lassign [::burlix::command::cell_bench $design $options wurx_detector nqs] corner header netlist folder
-    puts "burlix: nqs bench of wurx_detector at $corner"
-    print [nqs $header $netlist $sizes [bias $corner] $folder]
+    lassign [::burlix::command::cell_bench $design $options wurx_detector $name] corner header netlist folder
+    puts "burlix: $name bench of wurx_detector at $corner"
+    print [$name $header $netlist $sizes [bias $corner] $folder]
 }
 
 # Report the plain-path tables

@@ -15,9 +15,9 @@ namespace eval ::wurx {
     variable commands {
         study   {spec {} run ::wurx::detector::run_study}
         bias    {spec {} run ::wurx::detector::run_bias}
-        detbias {spec {CORNER? --netlist FILE} run ::wurx::detector::run_detbias}
-        carrier {spec {CORNER? --netlist FILE} run ::wurx::detector::run_carrier}
-        nqs     {spec {CORNER? --netlist FILE} run ::wurx::detector::run_nqs}
+        detbias {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench detbias}}
+        carrier {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench carrier}}
+        nqs     {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench nqs}}
         report  {spec {--folder FOLDER} run ::wurx::detector::run_report}
         report-signoff {spec {--folder FOLDER --signoff FOLDER} run ::wurx::detector::run_report_signoff}
     }
