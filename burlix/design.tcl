@@ -4,7 +4,7 @@ namespace eval ::burlix::design {
     variable loaded {}
 
     # Test each kind of size
-    variable kinds {length positive count whole volts positive ratio positive}
+    variable kinds {length positive count whole volts positive}
 }
 
 # Load a design file

@@ -25,18 +25,23 @@ def heads(layout, cell, left):
         box(layout, cell, METAL1, left + 0.1, bottom - 0.05, left + 0.4, bottom + 0.23)
 
 
-def resistor(layout, cell, left):
+def resistor(layout, cell, left, layers=(SALBLOCK, PSD)):
     box(layout, cell, GATPOLY, left, 0.0, left + 0.5, 3.0)
-    box(layout, cell, SALBLOCK, left - 0.2, 0.5, left + 0.7, 2.5)
-    box(layout, cell, PSD, left - 0.3, -0.3, left + 0.8, 3.3)
+    if SALBLOCK in layers:
+        box(layout, cell, SALBLOCK, left - 0.2, 0.5, left + 0.7, 2.5)
+    if PSD in layers:
+        box(layout, cell, PSD, left - 0.3, -0.3, left + 0.8, 3.3)
     heads(layout, cell, left)
 
 
-def rppd_pair():
+def new_cell(name):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("rppd_pair")
+    return layout, layout.create_cell(name)
 
+
+def rppd_pair():
+    layout, top = new_cell("rppd_pair")
     # Draw one body in GatPoly in the top cell
     resistor(layout, top, 0.0)
 
@@ -60,9 +65,7 @@ def rppd_pair():
 
 
 def rppd_array():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("rppd_array")
+    layout, top = new_cell("rppd_array")
 
     # Place two segments 0.5 um apart under one SalBlock
     for left in (0.0, 1.0):
@@ -74,26 +77,18 @@ def rppd_array():
 
 
 def poly_only():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("poly_only")
+    layout, top = new_cell("poly_only")
 
     # Leave out the SalBlock
-    box(layout, top, GATPOLY, 0.0, 0.0, 0.5, 3.0)
-    box(layout, top, PSD, -0.3, -0.3, 0.8, 3.3)
-    heads(layout, top, 0.0)
+    resistor(layout, top, 0.0, (PSD,))
     return layout
 
 
 def no_psd():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("no_psd")
+    layout, top = new_cell("no_psd")
 
     # Leave out the pSD
-    box(layout, top, GATPOLY, 0.0, 0.0, 0.5, 3.0)
-    box(layout, top, SALBLOCK, -0.2, 0.5, 0.7, 2.5)
-    heads(layout, top, 0.0)
+    resistor(layout, top, 0.0, (SALBLOCK,))
     return layout
 
 
