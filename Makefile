@@ -17,7 +17,7 @@ CACE_VERSION := 2.13.0
 CACE_PYTHON ?= python3
 
 .PHONY: all views schematics netlists layouts tables plots test check save-views clean
-.PHONY: cace-install datasheet study save-study report save-docs
+.PHONY: cace-install datasheet study save-study report save-docs size
 
 all: views
 	./bin/burlix bench wurx_detector_op tt
@@ -79,16 +79,24 @@ study: tables
 save-study: study
 	cp build/study/detector_size.tcl design/wurx/
 	cp build/study/detector_study_table.rst doc/
+	cp build/study/detector_cell_study.rst doc/tables/
 	cp build/study/detector_study.png doc/plots/
 
 # Write the document tables of the plain path
 report: netlists $(BIAS)
 	./bin/burlix report
 
-# Copy the document tables over the committed ones, the sign-off table from the last sign-off run
+# Size the chain from the detector's measured figures
+size: netlists tables $(BIAS)
+	./bin/burlix size
+
+# Copy the document tables over the committed ones, the sign-off figures from the last sign-off run
 save-docs: report
 	./bin/burlix report-signoff
-	cp build/doc/*.rst doc/tables/
+	cp build/doc/detector_signoff.rst build/doc/detector_imbalance.rst build/doc/detector_bias_law.rst build/doc/wurx_detector_op.rst doc/tables/
+	cp build/doc/detector_measured.tcl design/wurx/
+	$(MAKE) size
+	cp build/doc/budget.rst doc/tables/
 
 # Draw the table plots kept in doc/plots
 plots: tables
@@ -99,7 +107,7 @@ test: views tables cace-install
 	tclsh tests/all.tcl
 
 # Run the own tests, then sign-off, then print what is still open
-check: views tables study report cace-install
+check: views tables study report size cace-install
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/wurx.toml || status=1; \

@@ -2,8 +2,8 @@
 .control
 op
 let idet_ua = 1e6 * @n.x1.xmdet.nsg13_lv_nmos[ids]
-let iload_ua = 1e6 * @n.x1.xmload.nsg13_lv_pmos[ids]
-let irep_ua = 1e6 * @n.x1.xmrep.nsg13_lv_nmos[ids]
+let iload_ua = 1e6 * @n.x1.xmload1.nsg13_lv_pmos[ids]
+let irep_ua = 1e6 * @n.x1.xmrep1.nsg13_lv_nmos[ids]
 let idd_ua = -1e6 * i(vdd)
 let vgate_v = v(rf)
 let vrep_v = v(irep)

@@ -153,3 +153,23 @@ proc ::burlix::kit::header {corner {vdd ""}} {
         ".param vdd=$vdd"]
     return [join $lines \n]
 }
+
+# Write a corner's header with mismatch
+#
+# Draw each device's own variation from the kit's mismatch sections, and fix
+# the draw with the seed, as sign-off does for a sample.
+proc ::burlix::kit::mismatch_header {corner seed {vdd ""}} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "burlix: a mismatch seed must be a whole number from 1, not '$seed'"
+    }
+    set lines {}
+    foreach line [split [header $corner $vdd] \n] {
+        if {[regexp {^(\.lib \S+ \S+)$} $line -> section]} {
+            set line ${section}_mismatch
+        }
+        lappend lines $line
+    }
+    lappend lines ".option seed=$seed"
+    return [join $lines \n]
+}
+

@@ -15,6 +15,15 @@ namespace eval ::burlix::ngspice {
         {(?i)\mfailed\M}
         {(?i)segmentation fault}
     }
+
+    # Pass the first step of ngspice's convergence aids
+    #
+    # A failed dynamic gmin stepping is followed by true gmin stepping and
+    # source stepping, and the analysis stops with an error of its own only
+    # when those fail too, so that one warning is not a failure.
+    variable passed {
+        {^Warning: Dynamic gmin stepping failed\s*$}
+    }
 }
 
 # Run a deck in its own folder
@@ -70,9 +79,15 @@ proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
 
 proc ::burlix::ngspice::first_failure {text fallback} {
     variable failures
+    variable passed
     foreach line [split $text \n] {
         # Skip the echoed deck title
         if {[string match {Circuit: *} $line]} continue
+        set benign 0
+        foreach pattern $passed {
+            if {[regexp $pattern $line]} { set benign 1 }
+        }
+        if {$benign} continue
         foreach pattern $failures {
             if {[regexp $pattern $line]} { return [string trim $line] }
         }

@@ -242,10 +242,19 @@ proc ::burlix::peak::device_step {device w l ng vgs corner folder {band {10 20e3
 }
 
 # Measure a diode finger's current
-proc ::burlix::peak::diode_current {device w l vgs corner folder} {
-    set lines [list "vg g 0 $vgs" "XM1 g g 0 0 $device w=${w}u l=${l}u ng=1 m=1" \
-        ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control op \
-        "let idiode = -i(vg)" "echo idiode = \$&idiode" .endc]
+#
+# Give a stack of fingers in series as its count, for a replica longer than
+# the models' valid length.
+proc ::burlix::peak::diode_current {device w l vgs corner folder {stack 1}} {
+    set lines [list "vg g 0 $vgs"]
+    set from g
+    for {set k 1} {$k <= $stack} {incr k} {
+        set to [expr {$k == $stack ? 0 : "n$k"}]
+        lappend lines "XM$k $from g $to 0 $device w=${w}u l=${l}u ng=1 m=1"
+        set from $to
+    }
+    lappend lines ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control op \
+        "let idiode = -i(vg)" "echo idiode = \$&idiode" .endc
     set deck [::burlix::ngspice::deck "diode $device $w/$l" [::burlix::kit::header $corner] [list [join $lines \n]]]
     return [dict get [::burlix::ngspice::run $folder $deck {idiode}] idiode]
 }

@@ -36,10 +36,15 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      - 10 tables, one ngspice process each
      - 50 s on one core, 28 s on two
      - 1 min of CPU
-   * - detector study
+   * - detector study and cell study
      - ``make study``
-     - 11 candidates, 33 ngspice runs
-     - 32 s
+     - 11 candidates, 11 cell variants and 12 couplings and feeds, about 130 ngspice runs
+     - 105 s on one core
+     -
+   * - chain sizing
+     - ``make size``
+     - 15 corners and temperatures, 40 mismatch seeds, 60 grid points of the budget
+     - 60 s on one core
      -
    * - document tables
      - ``make report``
@@ -59,13 +64,23 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
    * - detbias
      - ``bin/burlix detbias CORNER`` on the extracted cell
      - 5 corners, 3 ngspice runs each
-     - 38 to 47 s a corner
+     - 189 to 210 s a corner
      - 6 min of CPU with carrier
    * - carrier
      - ``bin/burlix carrier CORNER`` on the extracted cell
      - 5 corners, 3 ngspice runs each
-     - 6 to 7 s a corner
+     - 8 to 17 s a corner
      - in the 6 min above
+   * - detnoise
+     - ``bin/burlix detnoise CORNER`` on the extracted cell
+     - 5 corners, 2 ngspice runs each
+     - 9 to 14 s a corner
+     - 3 min of CPU with supply and hysteresis
+   * - imbalance
+     - ``bin/burlix imbalance`` on the extracted cell
+     - 40 mismatch samples at tt, one ngspice run each
+     - 1 s a sample, 41 s in all
+     - in the 3 min above
    * - nqs
      - ``bin/burlix nqs`` on the extracted cell at tt
      - 3 ngspice runs, the last of which does not start
@@ -73,12 +88,12 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      - in the 6 min above
    * - faults
      - sign-off's fault runs
-     - 4 entries, 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias)
-     - 212 s
+     - 4 entries, 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias, which reruns detbias at all five corners)
+     - 1,616 s with the search of nine biases
      - 12 min of CPU
 
-``.ci/run`` took 497 s in all on two cores, of which the specification rows took 148 s and the fault runs 212 s.
+``.ci/run`` took CI_TOTAL in all on two cores.
 
-detbias is the dearest bench. It simulates three copies of the extracted cell, whose 77 rppd segments and 463 wire resistors make the matrix large, for 108 ns at 10 ps. Wire resistance made it about 1.5 times slower than the extraction with capacitance alone, which took 19 to 29 s a corner in a sign-off run held to three cores. Two measures keep it near half a minute: each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads, and the cell benches use the KLU solver, which factors this matrix sixteen times faster than the default one. KLayout's DRC deck takes most of the DRC, LVS and extraction step, and grows with the drawn area.
+detbias is the dearest bench. It simulates three copies of the extracted cell for 70 ns at 10 ps (seven biases of ten periods), and since release 0.2 the load's stacks run at their bias current, because with the load's input tied off the nets inside the stacks float and the operating point of the extracted cell failed. With the load running, the KLU solver cut the time step below 1 ps at ss_cold and fs and a corner took hours, so the search uses ngspice's own sparse solver. With nine biases of twelve periods it took five to six minutes a corner, and the fault entry detector_bias_quarter_detbias reruns all five corners one after another, which would have left too little of the 60 minutes. The search was therefore cut to seven biases averaged over eight periods, about three minutes a corner. The carrier and noise benches keep KLU. Each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads. The times above are from one sign-off run on six cores, with the five benches of a kind in parallel, and the detbias time from the shortened search on the extracted netlist, five corners in parallel.
 
 The plan's budget for the pattern, power-up and no-carrier runs is still unspent, because those benches are not built yet.

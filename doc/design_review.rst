@@ -21,7 +21,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - The integrator's sub-nanoampere tail slews the loop capacitor at under 1 mV/us, so the walk to the baseline took 480 us at tt and over 1 ms at ss_cold. The linear time constant exceeded its own target.
      - high
      - An acquisition boost drives the loop capacitor while the chain output is far above the reference and data is low. The linear time constant is held at or below 25 us at every corner, and the walk is budgeted at ss_cold for the worst of 40 samples.
-     - The powerup row with 40 mismatch samples at ss_cold, and a loop-acquisition run. Comes with a later issue, and stays listed (burlix:todo:cell_canceller, burlix:todo:bench_powerup).
+     - The chain budget (``bin/burlix size``, doc/budget.rst) holds the loop's linear time constant at 25 us or less and sized it at 20 us, and tests/budget.test checks the loop loss that it takes from each step. The boost, the walk of the worst sample and the powerup row come with the canceller, and stay listed (burlix:todo:cell_canceller, burlix:todo:bench_powerup).
    * - 3
      - With a current-source load the drain step does not depend on the bias current and grows towards weak inversion, so a detector at a quarter of its peak current gave a larger step than one at the peak.
      - high
@@ -41,7 +41,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - A replica of a quarter of the detector's size left a 4 sigma imbalance of 38 to 100 nA against a VI converter that spans about 48 nA, so the loop saturated.
      - high
      - Burlix computes the 4 sigma imbalance of detector, replica and load from the kit's mismatch coefficients and refuses a sizing whose imbalance exceeds the converter's linear range.
-     - A sizing test against the kit's mismatch figures, and false_wake with 40 samples. Comes with a later issue, and stays listed (burlix:todo:chain_sizing, wurx:spec:false_wake).
+     - The imbalance bench runs 40 fixed seeds of the kit's mismatch sections on the detector cell, and sign-off holds its sigma under 14.5 nA (detector_imbalance). imbalance-pelgrom in tests/detnoise.test compares the sigma with the kit's coefficients (12.5 nA against 13.3 nA on the schematic). ``bin/burlix size`` refuses a sizing whose 4 sigma trim exceeds the planned 60 nA of the VI converter, and the replica is now three fingers in series. The false_wake rows with 40 samples come with the top cell, and stay listed (wurx:spec:false_wake).
    * - 7
      - The kit's default MOS model is quasi-static, so a comparison of the chain at 1 GHz and at 10 MHz could not fail.
      - medium
@@ -51,7 +51,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - The curvature at the true derivative peak is far below the assumed value, the gated loop removes part of the step before data rises, and at ff_hot the step fell below a threshold that grew with temperature.
      - high
      - The sensitivity budget is computed from the tables at the true peak at every corner, with loop loss and droop and 3 dB to spare. The chain gain is 30 dB and the threshold tracks the step.
-     - The pattern row at every corner and a budget report from Burlix. Comes with a later issue, and stays listed (wurx:spec:pattern_errors, burlix:todo:chain_sizing).
+     - ``bin/burlix size`` computes the budget at every corner at -40, 27 and 85 degC from the detbias steps of the extracted cell, with the loop loss, droop and the cell's own noise, and the threshold at half the chain's step (doc/budget.rst, held equal to a fresh run). The least spare is above 3 dB. tests/budget.test and tests/size.test cover the budget and its refusals. The pattern row comes with the top cell, and stays listed (wurx:spec:pattern_errors).
    * - 9
      - A 5 MOhm gate feed needs over 6,500 um2 of rppd, which took the area to 26,000 um2 against 20,000.
      - medium
@@ -61,7 +61,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - Mirrors of gm/ID 8 or less and sub-nanoampere tails can't be sized from tables that end at L = 10 um.
      - medium
      - The tables reach L = 50 um, mirrors are sized by area for 1 % current mismatch, and the canceller tail comes from a current divider.
-     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The mirror sizing test comes with the chain sizing in a later issue, and stays listed (burlix:todo:chain_sizing).
+     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The detector's load mirror and replica are series stacks of 10 um segments, and mirror-mismatch in tests/detnoise.test holds the load mirror's current mismatch under 1 % (1 sigma) from the kit's coefficients. The mirrors and the current divider of the other cells come with them (burlix:todo:cell_bias, burlix:todo:cell_canceller).
    * - 11
      - The supply budget left out the current that sets the comparator threshold.
      - medium
@@ -93,7 +93,7 @@ A second reading of the plan found six more cases. The table gives the finding o
    * - 2
      - A PTAT threshold rises with temperature while the chain's step falls, so the threshold that holds at ff_hot leaves no noise margin at ss_cold.
      - The threshold current follows the chain's step, and the budget gets a lower bound of 4 sigma offset, half the hysteresis, droop and peak noise.
-     - The bias cell and the chain are not built yet. The rules are part of burlix:todo:cell_bias and burlix:todo:chain_sizing. The detector's step, measured at every corner by detbias, runs from 1.37 nA at ff_hot to 2.65 nA at ss_cold.
+     - ``bin/burlix size`` sets the threshold at half the chain's step at every corner and temperature, and prints the window of threshold over step in which both inequalities keep 3 dB (doc/budget.rst). The bias cell must deliver a threshold current within that window, and stays listed (burlix:todo:cell_bias).
    * - 3
      - steps_off compared two maxima that both come from sweeping the gate, so a detector biased off its peak by its replica still read 0.
      - steps_off is taken from the gate voltage that the extracted cell's replica makes at the bias law's current, and the sweep step is fixed at 5 mV.
@@ -114,7 +114,7 @@ A second reading of the plan found six more cases. The table gives the finding o
 Review of the chain revision
 ----------------------------
 
-The plan's revision for the rest of the chain was read once more, and four findings were added. None of their parts is built yet, so each keeps its rows in signoff/pending.
+The plan's revision for the rest of the chain was read once more, and four findings were added. A finding whose parts are not built yet keeps its rows in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +129,9 @@ The plan's revision for the rest of the chain was read once more, and four findi
      - A start-up timer in wurx_bias holds the receiver in acquisition, bypasses the feed and lets the loop integrate both ways until it expires within 150 us. The powerup bench adds a sample next to the start state.
      - Not built. burlix:todo:acquisition_timer, wurx:spec:powerup and wurx:spec:mc_powerup.
    * - 14
-     - The detector cell's output noise is three times the detector's own, so the old sensitivity budget refused every sizing.
-     - The budget's inequalities take E as the sum of offset, droop and 4.5 times the chain's noise, and the detector is judged by the cell's output noise and imbalance.
-     - Not built. burlix:todo:detector_cell_noise and burlix:todo:chain_sizing.
+     - The detector cell's output noise is three times the detector's own, mostly the diode input's flicker noise through the 1:8 mirror, so the old sensitivity budget refused every sizing.
+     - The budget's inequalities take E as the sum of offset, droop and 4.5 times the chain's noise with the loop closed, and the detector is judged by the cell's output noise and imbalance.
+     - The noise bench (``bin/burlix detnoise``) and the rows detector_noise and detector_step_over_noise, the cell study that chose a 1:2 mirror of stacked segments and a replica of three fingers in series (doc/detector_study.rst), and the budget report of ``bin/burlix size`` at every corner and temperature. noise-mirror in tests/detnoise.test compares the diode input's share at vd with its own noise times the mirror ratio.
    * - 15
      - Mismatch ran only at tt, while the threshold follows the step and offsets stay fixed.
      - One mismatch bench per sample, run at tt by the locked rows and at ss_cold and ff_hot by mc_detect, mc_wake and mc_powerup.

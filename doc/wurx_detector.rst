@@ -1,9 +1,9 @@
 wurx_detector
 =============
 
-wurx_detector rectifies the carrier. A common-source NMOS (MDET) is biased at the peak of d2Id/dVg2, so that a carrier of peak amplitude A raises its average drain current by (A²/4) d2Id/dVg2. The drain works into an rppd transimpedance resistor (RT, about 1 MOhm) tied to vref, which sets the output resistance and turns the rectified current into a voltage step at vd. A PMOS load (MLOAD) carries the detector's DC current, so that no DC current flows in RT at balance. A cap_cmim bypass (CBYP, 2 pF) on the drain removes the carrier and puts the baseband pole near 80 kHz.
+wurx_detector rectifies the carrier. A common-source NMOS (MDET) is biased at the peak of d2Id/dVg2, so that a carrier of peak amplitude A raises its average drain current by (A²/4) d2Id/dVg2. The drain works into an rppd transimpedance resistor (RT, about 1 MOhm) tied to vref, which sets the output resistance and turns the rectified current into a voltage step at vd. A PMOS load (MLOAD) carries the detector's DC current, so that no DC current flows in RT at balance. It mirrors its diode input (MLD) at 1:2, and both are stacks of two 10 um segments, because the load's own noise at vd was the largest part of the cell's noise (see Noise and imbalance). A cap_cmim bypass (CBYP, 2 pF) on the drain removes the carrier and puts the baseband pole near 80 kHz.
 
-The gate bias comes from a diode-connected replica (MREP), one finger of the same size as the detector's two. An rppd feed (RFEED, about 500 kOhm) carries the replica's voltage to the gate, and the carrier arrives at rf through the off-chip coupling network. A second cap_cmim (CREP, 1 pF) holds the replica's node still against the carrier that comes back through the feed. Without it a 2 MHz carrier reached the replica at half its amplitude, and the replica's own rectification lowered the gate's bias so that the detector gave 7 % less than at 1 GHz.
+The gate bias comes from a diode-connected replica (MREP), three fingers of the detector's size in series, so that it carries a third of a finger's current at the detector's gate voltage. An rppd feed (RFEED, about 500 kOhm) carries the replica's voltage to the gate, and the carrier arrives at rf through the off-chip coupling network. The coupling capacitor must be 10 pF at least, because the feed's and the replica's noise reach the gate below the pole that it makes with the feed, and at most 20 pF. A second cap_cmim (CREP, 1 pF) holds the replica's node still against the carrier that comes back through the feed. Without it a 2 MHz carrier reached the replica at half its amplitude, and the replica's own rectification lowered the gate's bias so that the detector gave 7 % less than at 1 GHz.
 
 Ports
 -----
@@ -36,12 +36,12 @@ Ports
      - output
      - detector drain, where the rectified step appears
 
-The load mirrors the current at iload eight times onto the drain, so a trim current at iload moves the load by eight times as much.
+The load mirrors the current at iload twice onto the drain, so a trim current at iload moves the load by twice as much.
 
 Sizes
 -----
 
-The detector study (doc/detector_study.rst) chose a 0.54/10 um detector, which the cell builds as two fingers of 0.27/10 um. design/wurx/detector_size.tcl holds that choice and design/wurx/detector.tcl the rest. The resistor and capacitor values below follow from the kit's sheet resistance of 260 Ohm a square and its 1.5 fF/um² of cap_cmim.
+The detector study (doc/detector_study.rst) chose a 0.54/10 um detector, which the cell builds as two fingers of 0.27/10 um, and its cell study chose the load mirror and the replica. design/wurx/detector_size.tcl holds those choices and design/wurx/detector.tcl the rest. The resistor and capacitor values below follow from the kit's sheet resistance of 260 Ohm a square and its 1.5 fF/um² of cap_cmim.
 
 .. list-table::
    :header-rows: 1
@@ -52,14 +52,14 @@ The detector study (doc/detector_study.rst) chose a 0.54/10 um detector, which t
    * - MDET
      - 2 fingers of 0.27/10 um
      -
-   * - MREP
-     - 1 finger of 0.27/10 um
+   * - MREP1 to MREP3
+     - 3 fingers of 0.27/10 um in series
      -
-   * - MLD
-     - 1 finger of 0.5/10 um
+   * - MLD1, MLD2
+     - 4 fingers of 1.0/10 um, two in series
      -
-   * - MLOAD
-     - 8 fingers of 0.5/10 um
+   * - MLOAD1, MLOAD2
+     - 8 fingers of 1.0/10 um, two in series
      -
    * - RFEED
      - rppd, 0.5 um wide, 25 segments of 38.92 um
@@ -86,7 +86,7 @@ Note that the current at the peak hardly moves with process and temperature, by 
 Operating point
 ---------------
 
-You run the operating-point bench with ``bin/burlix bench wurx_detector_op CORNER``. It feeds the replica and the load input from ideal sources at the bias law of the corner, ties vref to 0.6 V, and couples rf to ground through 10 pF. ``bin/burlix report`` runs it at every corner on the schematic and writes the table below, which sign-off holds equal to a fresh run. The current from vdd is that of the load and its diode input, so the cell draws it plus the replica current, 1.12 uA at tt.
+You run the operating-point bench with ``bin/burlix bench wurx_detector_op CORNER``. It feeds the replica and the load input from ideal sources at the bias law of the corner, ties vref to 0.6 V, and couples rf to ground through 10 pF. ``bin/burlix report`` runs it at every corner on the schematic and writes the table below, which sign-off holds equal to a fresh run. The current from vdd is that of the load and its diode input, so the cell draws it plus the replica current, 1.154 uA at tt.
 
 .. include:: tables/wurx_detector_op.rst
 
@@ -99,11 +99,11 @@ Bias proof and carrier
 
 Sign-off runs three benches on the extracted cell at every corner, through ``bin/burlix detbias``, ``bin/burlix carrier`` and ``bin/burlix nqs``. You can run each on the schematic with ``bin/burlix detbias CORNER``, or on another netlist with ``--netlist FILE``, with or without a corner. The corner is tt when none is given.
 
-detbias sweeps the detector's gate in steps of 5 mV with its drain held at 0.6 V and finds the peak of d2Id/dVg2. It then searches nine gate biases, one step apart about that peak, for the largest rectified current of a 20 mV carrier at 1 GHz with 100 points a period. Two copies of the cell see the carrier at +A and -A and a third sees the bias alone, so that the capacitive drain current cancels, and so does the coupling of each bias step into the drain through the extracted resistors' slow nodes. Each bias is averaged over ten whole periods after two to settle, and a parabola fitted to the seven points about the greatest gives the top. steps_off is the distance, in steps, from the gate voltage that the cell's own replica makes at the bias law's current to that top.
+detbias sweeps the detector's gate in steps of 5 mV with its drain held at 0.6 V and finds the peak of d2Id/dVg2. It then searches seven gate biases, one step apart about that peak, for the largest rectified current of a 20 mV carrier at 1 GHz with 100 points a period. Two copies of the cell see the carrier at +A and -A and a third sees the bias alone, so that the capacitive drain current cancels, and so does the coupling of each bias step into the drain through the extracted resistors' slow nodes. Each bias is averaged over eight whole periods after two to settle, and a parabola fitted to the seven points about the greatest gives the top. steps_off is the distance, in steps, from the gate voltage that the cell's own replica makes at the bias law's current to that top. In every bench with the drain held, the load's input runs into a resistor to ground that sets about its bias current, because with the input tied off the nets inside the load's stacks float and the extracted cell's operating point needed every convergence aid of ngspice. The load's current is then read from the supply and the resistor, and added back to the drain source's current.
 
 carrier measures the rectified current of the cell at its own bias, through the 10 pF coupling capacitor, at the short-form carrier of 2 MHz with 20 points a period and at 1 GHz, both with the default model and with the drain held. With the real load it reads the carrier ripple at vd. nqs compares the RF model with the default one at 1 GHz, with the gate driven at the replica's voltage.
 
-Sign-off extracts the cell with wire resistance (parasitics = "rc"). ``bin/burlix report-signoff`` writes the table below from the bench logs of the sign-off run.
+Sign-off extracts the cell with wire resistance (parasitics = "rc"). ``bin/burlix report-signoff`` writes the table below from the bench logs of the sign-off run. The table and design/wurx/detector_measured.tcl are from the sign-off run of release 0.2 made before the search was cut from nine biases and ten periods to seven and eight, to keep CI within its time. The shortened search on the same extracted netlist (``bin/burlix detbias CORNER --netlist``) gave steps_off of 0.08, 0.08, 0.25, 0.15 and 0.14 at tt, ss_cold, ff_hot, sf and fs, and the same steps within 0.1 %.
 
 .. include:: tables/detector_signoff.rst
 
@@ -115,17 +115,58 @@ The short-form carrier of 2 MHz is the lowest at which carrier_ratio holds with 
 
 The planted fault detector_bias_quarter (tests/faults/detector_bias_quarter.patch) adds a step to the bias law that moves the bias down to where d2Id/dVg2 is a quarter of its peak. Sign-off applies it to a copy, rebuilds the views and reruns detbias, which must fail detector_bias.
 
+Noise and imbalance
+-------------------
+
+The chain sees the cell's own output noise and offset, not the detector's. Two benches measure them, and sign-off runs both on the extracted cell.
+
+``bin/burlix detnoise CORNER`` runs .noise at vd with the cell's real load, ideal sources at irep and iload and 10 pF from rf to ground, the least coupling capacitor that the datasheet allows. It integrates the output noise from 10 Hz to 20 kHz and lists each device's share on the schematic (an extracted netlist numbers its devices, so its shares are not listed). The step at vd is the rectified current at 1 GHz with the drain held, times the cell's transresistance at vd from a transfer-function analysis. It prints both and their ratio, and it writes the density from 1 Hz to 1 MHz, which the chain sizing reads (doc/budget.rst).
+
+``bin/burlix imbalance CORNER`` holds vd at vref and reads the current that the load gives beyond the detector, which RT would otherwise turn into an offset at vd. On the plain path it draws the kit's mismatch sections with the seeds 1 to 40 and prints the mean, the sigma and the sample farthest from zero. Under sign-off each sample is a run of its own, and sign-off takes the sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - detector_noise
+     - detnoise.noise_uv at tt, sf and fs
+     - at most 215 uV rms
+   * - detector_noise_ss_cold
+     - detnoise.noise_uv at ss_cold
+     - at most 255 uV rms
+   * - detector_noise_ff_hot
+     - detnoise.noise_uv at ff_hot
+     - at most 190 uV rms
+   * - detector_step_over_noise
+     - detnoise.step_over_noise at every corner
+     - printed
+   * - detector_imbalance
+     - sigma of imbalance.imbalance_na over 40 samples at tt
+     - at most 14.5 nA
+
+The limits come from the chain budget (doc/budget.rst). Each corner may have the noise that keeps 3 dB of spare at -40, 27 and 85 degC with its own step, so ss_cold, where the step is largest, and ff_hot, where it is smallest, have rows of their own. Four times the imbalance limit fits the 60 nA trim range planned for the canceller, beside the chain's own offset.
+
+Sign-off's 40 samples of the imbalance on the extracted cell at tt give the figures below, which ``bin/burlix report-signoff`` writes, and the table of the previous section gives the noise and the step at vd at every corner.
+
+.. include:: tables/detector_imbalance.rst
+
+On the schematic at tt the cell gives 172 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 9.8. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the replica's three (60, 44 and 44 uV), the load's two (43 and 45 uV), the feed (40 uV) and RT (17 uV). The imbalance over 40 seeds is 12.5 nA sigma.
+
+tests/detnoise.test holds each figure against a second calculation. The devices' shares add up in power to the run's total within 0.5 %, and the written density integrates to ngspice's own total within 2 %. The diode input's share at vd equals its own short-circuit noise current, from a .noise of the diode stack alone, times the mirror ratio and the transresistance within 10 % (88.3 against 89.2 uV). The imbalance sigma equals the sum in power of each device's terms from the kit's coefficients (delvto of 3.9 mV·um for sg13_lv_nmos and 2.2 mV·um for sg13_lv_pmos, factuo and the width's spread) within 25 % (12.5 against 13.3 nA), and the load mirror's own current mismatch from those coefficients is 0.19 % (1 sigma).
+
 Layout
 ------
 
 layout/wurx_detector.tcl draws the cell in Magic with the kit's device generators, from the same sizes, and layout/extblock.py adds the EXTBlock layer that Magic leaves out of its GDS. ``make layouts`` writes build/layout/wurx_detector.gds, which is never committed.
 
-The cell measures 82.8 x 49.0 um, 4,059 um2 in sign-off. Its floorplan is as follows.
+The cell measures 76.5 x 55.3 um, 4,230 um2 in sign-off. Its floorplan is as follows.
 
 * Both resistors share one rppd array of 77 straight segments in one guard ring, joined in series by metal1. The first 25 segments form RFEED and the next 50 form RT, and a dummy at each end is tied to vss.
-* CREP and the two units of CBYP sit in one row over the array. Their bottom plates on Metal5 are joined and tied to vss, and shield the resistors from the top plates.
-* MDET and MREP are three fingers of one row with shared sources, in the same orientation inside one p+ ring.
-* MLOAD and MLD are nine PMOS fingers in three rows of one n-well. The last finger of the top row is MLD.
+* The two units of CBYP sit in a row over the array and CREP above them, over the channel and the transistors. Their bottom plates on Metal5 are joined and tied to vss, and shield the resistors from the top plates. The top plates' via stacks and the bottom plates' tie sit in a free column on the right.
+* MDET and MREP are five fingers of one row inside one p+ ring, with the diffusions in the order vss, vd, vss, mrep_2, mrep_1 and irep. MDET is the two fingers on the left, and the replica's three segments follow on the shared source, with their inner diffusions left unwired as the stack's inner nets.
+* MLD and MLOAD are one PMOS block of four rows of six fingers in one n-well. Every row holds the diffusions iload, mld_1, vdd, mload_1, vd, mload_1 and vdd, so that each column carries one net and one riser joins it. The n-well reaches over the load's tracks to the top of the cell, because a strip of bare substrate there made a vss path of about 518 kOhm in the extraction with wire resistance, and the huge parallel resistors that it left after reduction stalled the transient solver.
 * Four metal1 tracks (vref, irep, rf and vd) run between the array and the transistors. The ports vss, rf, vref and irep are on the left edge, and vdd, iload and vd on the right.
 
-Sign-off passes DRC, LVS and extraction on the cell. Its extraction with wire resistance holds 463 wire resistors and 458.6 fF of wiring. The planted faults bias_net_open (the replica's gate left off the irep track) and cut_spacing (a Via1 cut 0.1 um from another) fail LVS and DRC.
+Sign-off passes DRC, LVS and extraction on the cell. Its extraction with wire resistance holds 463 wire resistors and 458.6 fF of wiring. The planted faults bias_net_open (the replica's gates left off the irep track) and cut_spacing (a Via1 cut 0.1 um from another) fail LVS and DRC.

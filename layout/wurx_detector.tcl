@@ -5,18 +5,111 @@ source [file join $root design wurx detector.tcl]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
+set ports {vdd vss rf vref irep iload vd}
+
 proc say {message} {
     puts "wurx_detector: $message"
     flush stdout
 }
 
+proc devices {} {
+    return [dict get [::wurx::detector::cell $::wurx::detector::sizes] devices]
+}
+
 proc device {name} {
-    foreach entry [dict get [::wurx::detector::cell $::wurx::detector::sizes] devices] {
+    foreach entry [devices] {
         if {[lindex $entry 0] eq $name} {
             return [lindex $entry 3]
         }
     }
     error "no device $name in the detector cell"
+}
+
+# Read a transistor or the segments of its series stack
+# The nets run from the drain of the first segment to the source of the last.
+proc stack {name} {
+    set nets {}
+    foreach entry [devices] {
+        lassign $entry segment kind terminals values
+        if {![regexp "^$name\\d*\$" $segment]} {
+            continue
+        }
+        if {![llength $nets]} {
+            set nets [list [dict get $terminals d]]
+            set found [dict create kind $kind gate [dict get $terminals g] \
+                l [dict get $values l] fingers [dict get $values ng] \
+                w [expr {[dict get $values w] / [dict get $values ng]}]]
+        } elseif {[dict get $terminals d] ne [lindex $nets end]
+                || [dict get $terminals g] ne [dict get $found gate]
+                || [dict get $values ng] != [dict get $found fingers]} {
+            error "$segment does not continue the stack $name"
+        }
+        lappend nets [dict get $terminals s]
+    }
+    if {![llength $nets]} {
+        error "no device $name in the detector cell"
+    }
+    dict set found nets $nets
+    return $found
+}
+
+# List the diffusion nets of a stack drawn in one row
+# The fingers walk from one end of the stack to the other and back. Every
+# segment then gets the same number of fingers, and the row can go on from
+# either end.
+proc zigzag {nets from fingers} {
+    set last [expr {[llength $nets] - 1}]
+    set index [expr {$from eq "drain" ? 0 : $last}]
+    set step [expr {$index == 0 ? 1 : -1}]
+    set regions [list [lindex $nets $index]]
+    for {set gate 0} {$gate < $fingers * $last} {incr gate} {
+        incr index $step
+        lappend regions [lindex $nets $index]
+        if {$index == 0 || $index == $last} {
+            set step [expr {-$step}]
+        }
+    }
+    return $regions
+}
+
+# Lay stacks side by side in one row on their shared source
+# Give each stack as its name and its fingers in the row; return the net of
+# every diffusion and of every gate, the finger size and the diffusions
+# where one stack hands over to the next.
+proc row {stacks} {
+    set regions {}
+    set gates {}
+    set joins {}
+    foreach {name fingers} $stacks {
+        set found [stack $name]
+        set nets [dict get $found nets]
+        set source [lindex $nets end]
+        if {![llength $regions]} {
+            set size [dict create kind [dict get $found kind] w [dict get $found w] l [dict get $found l]]
+            set from [expr {$fingers % 2 ? "drain" : "source"}]
+            set regions [zigzag $nets $from $fingers]
+        } elseif {[lindex $regions end] ne $source} {
+            error "$name can't share a source with the stack before it"
+        } elseif {[dict get $found w] != [dict get $size w] || [dict get $found l] != [dict get $size l]} {
+            error "$name has fingers of another size than the rest of its row"
+        } else {
+            lappend joins [expr {[llength $regions] - 1}]
+            lappend regions {*}[lrange [zigzag $nets source $fingers] 1 end]
+        }
+        lappend gates {*}[lrepeat [expr {$fingers * ([llength $nets] - 1)}] [dict get $found gate]]
+    }
+    return [list $regions $gates $size $joins]
+}
+
+proc gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+proc count {net nets} {
+    return [llength [lsearch -all -exact $nets $net]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -32,18 +125,41 @@ proc via1 {x y {landing h}} {
     } else {
         rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
     }
-    rect m2 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    riser $x [expr {$y - 0.15}] [expr {$y + 0.15}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc riser {x y1 y2} {
     rect m2 [expr {$x - 0.11}] $y1 [expr {$x + 0.11}] $y2
+    lappend ::risers [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+# Move a vertical metal2 run right until it clears every riser drawn so far
+proc clear_x {x y1 y2 half_width} {
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach run $::risers {
+            lassign $run other from to
+            set gap [expr {$half_width + 0.11 + 0.21}]
+            if {$from < $y2 + 0.21 && $to > $y1 - 0.21 && abs($other - $x) < $gap} {
+                set x [expr {$other + $gap + 0.01}]
+                set moved 1
+            }
+        }
+    }
+    return $x
 }
 
 proc spot {instance label} {
     goto $instance/$label
     lassign [box values] x y
     return [list $x $y]
+}
+
+# Name a pin of a generated transistor, with its row when there are several
+proc pin {kind index row rows} {
+    return [expr {$rows > 1 ? "$kind${index}_$row" : "$kind$index"}]
 }
 
 proc bounds {instance} {
@@ -62,7 +178,8 @@ proc shift {instance dx dy} {
 
 # Find the tap ring of a guarded instance
 # The kit paints 0.28 um of substrate type around every ring, which counts in
-# the instance bounds but is not written to GDS.
+# the instance bounds but is not written to GDS, except as the n-well of a
+# pmos ring.
 proc ring {instance} {
     lassign [bounds $instance] x1 y1 x2 y2
     return [list [expr {$x1 + 0.28}] [expr {$y1 + 0.28}] [expr {$x2 - 0.28}] [expr {$y2 - 0.28}]]
@@ -72,7 +189,7 @@ proc label_port {name x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
     label $name c m1
     select area label
-    port make [expr {[lsearch {vdd vss rf vref irep iload vd} $name] + 1}]
+    port make [expr {[lsearch $::ports $name] + 1}]
     select clear
 }
 
@@ -100,9 +217,14 @@ proc ring_tap {x y_pad ring_edge side} {
     via1 $x $via_y
 }
 
+# Run a riser from a pin to its track, above or below
 proc drop {x y net} {
     global track taps
-    riser $x [expr {$track($net) - 0.15}] $y
+    if {$track($net) < $y} {
+        riser $x [expr {$track($net) - 0.15}] $y
+    } else {
+        riser $x $y [expr {$track($net) + 0.15}]
+    }
     via1 $x $track($net)
     lappend taps $net $x
 }
@@ -119,61 +241,56 @@ proc join_units {x1 y1 x2 y2 units} {
 }
 
 # Bring the top plate of a capacitor row to its track
-# The via stack sits above the first unit rather than beside the row, because
-# the row already spans the width of the cell.
-proc top_plate {x1 x2 y2 units net} {
+# The via stack sits right of the row at height y, 0.81 um clear of the MIM
+# (MIM.i), and moves further right to clear the risers.
+proc top_plate {x2 y net} {
     global track taps
-    set x [expr {$x1 + ($x2 - $x1 + 0.6) / $units / 2.0 - 0.3}]
-    set y [expr {$y2 + 1.0}]
+    set x [clear_x [expr {$x2 + 1.63}] [expr {$y - 0.82}] [expr {$track($net) + 0.15}] 0.82]
     box values [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x - 0.82}] [expr {$y - 0.82}]
     magic::gencell sg13g2::via ${net}_stack metalbot metal2 metaltop metal6
     lassign [bounds ${net}_stack] sx1 sy1 sx2 sy2
     set x [expr {($sx1 + $sx2) / 2.0}]
     set y [expr {($sy1 + $sy2) / 2.0}]
-    rect m6 $sx1 [expr {$y2 - 1.4}] $sx2 $y
+    rect m6 [expr {$x2 - 1.4}] $sy1 $x $sy2
     riser $x [expr {$y - 0.3}] [expr {$track($net) + 0.15}]
     via1 $x $track($net)
     lappend taps $net $x
+    return $sx2
 }
 
 proc build {} {
-    global outdir yt track taps
+    global outdir yt track taps ports risers
+    set risers {}
 
     # Read the sizes
-    set mdet [device MDET]
-    set mrep [device MREP]
-    set mld [device MLD]
-    set mload [device MLOAD]
+    set sizes $::wurx::detector::sizes
     set rfeed [device RFEED]
     set rt [device RT]
     set cbyp [device CBYP]
     set crep [device CREP]
 
-    set det_l [dict get $mdet l]
-    set det_w [expr {[dict get $mdet w] / [dict get $mdet ng]}]
-    set det_fingers [dict get $mdet ng]
-    set rep_fingers [dict get $mrep ng]
-    set nf [expr {$det_fingers + $rep_fingers}]
-    if {[dict get $mrep w] / $rep_fingers != $det_w || [dict get $mrep l] != $det_l} {
-        error "detector and replica fingers differ"
-    }
-    if {$det_fingers % 2} {
-        error "the detector needs an even finger count to end on a source"
+    lassign [row [list MDET [dict get $sizes fingers] MREP [dict get $sizes replica_fingers]]] \
+        nmos_nets nmos_gates nmos_size nmos_joins
+    set nf [llength $nmos_gates]
+    if {[dict get $nmos_size kind] ne "nmos" || [lindex $nmos_nets 0] ne "vss"} {
+        error "the detector row must be nmos and start on vss"
     }
 
-    set load_l [dict get $mload l]
-    set load_w [expr {[dict get $mload w] / [dict get $mload ng]}]
-    if {[dict get $mld w] / [dict get $mld ng] != $load_w || [dict get $mld l] != $load_l} {
-        error "load and diode fingers differ"
+    # Split the load mirror into equal rows, each with its share of every stack
+    set diode_fingers [dict get $sizes diode_fingers]
+    set load_fingers [dict get $sizes load_fingers]
+    set pmos_rows [gcd $diode_fingers $load_fingers]
+    lassign [row [list MLD [expr {$diode_fingers / $pmos_rows}] MLOAD [expr {$load_fingers / $pmos_rows}]]] \
+        pmos_nets pmos_gates pmos_size
+    set pmos_columns [llength $pmos_gates]
+    if {[dict get $pmos_size kind] ne "pmos" || "vdd" ni $pmos_nets} {
+        error "the load row must be pmos and tap vdd"
     }
-    set pmos_columns 3
-    set pmos_fingers [expr {[dict get $mload ng] + [dict get $mld ng]}]
-    set pmos_rows [expr {$pmos_fingers / $pmos_columns}]
-    if {$pmos_rows * $pmos_columns != $pmos_fingers || [dict get $mld ng] != 1} {
-        error "$pmos_fingers load fingers do not fill $pmos_columns columns"
+    if {[lsort -unique $pmos_gates] ne "iload"} {
+        error "the load row must have every gate on iload"
     }
 
-    set segment_l [dict get $::wurx::detector::sizes segment_l]
+    set segment_l [dict get $sizes segment_l]
     set resistor_w [dict get $rfeed w]
     set feed_segments [expr {round([dict get $rfeed l] / $segment_l)}]
     set rt_segments [expr {round([dict get $rt l] / $segment_l)}]
@@ -206,48 +323,91 @@ proc build {} {
     }
     set yt [lindex [spot rarray R1_0] 1]
     set yb [lindex [spot rarray R2_0] 1]
+    set cell_x1 $rx1
+
+    # Place the bypass capacitor in a row over the array and the replica one in a row above it
+    # Both rows start at the left edge and leave a column of at least 3.3 um
+    # on the right for the via stacks and the risers of the channel.
+    say "placing $caps bypass and $replica_caps replica cap_cmim units in two rows"
+    magic::gencell sg13g2::cap_cmim cbyp w $cap_w l $cap_l nx $caps ny 1
+    lassign [bounds cbyp] x1 y1
+    shift cbyp [expr {$cell_x1 - $x1}] [expr {$ry1 - $y1}]
+    lassign [bounds cbyp] cx1 cy1 cx2 cy2
+    magic::gencell sg13g2::cap_cmim crep w $replica_cap_w l $replica_cap_l nx $replica_caps ny 1
+    lassign [bounds crep] x1 y1
+    shift crep [expr {$cell_x1 - $x1}] [expr {$cy2 + 0.6 - $y1}]
+    lassign [bounds crep] qx1 qy1 qx2 qy2
+    if {$qy1 + 2.44 > $ry2 - 0.3} {
+        error "the replica capacitor row leaves no room for its via stack over the array"
+    }
+    set cell_x2 [expr {max($rx2, $cx2 + 3.3, $qx2 + 3.3)}]
 
     # Lay out the channel tracks
+    # Inner nets of the detector row that join several diffusions get a
+    # track of their own above the shared ones.
     set half_track 0.13
-    foreach net {vref irep rf vd} index {0 1 2 3} {
-        set track($net) [expr {$ry2 + 0.38 + $index * 0.52}]
+    set channel {vref irep rf vd}
+    foreach net [lsort -unique $nmos_nets] {
+        if {$net ni $ports && [count $net $nmos_nets] > 1} {
+            lappend channel $net
+        }
     }
-    set channel_top [expr {$track(vd) + $half_track + 0.28}]
-    set cell_x1 [expr {$rx1 - 0.45}]
+    foreach net $channel {
+        set track($net) [expr {$ry2 + 0.38 + [lsearch $channel $net] * 0.52}]
+    }
+    set channel_top [expr {$track([lindex $channel end]) + $half_track + 0.28}]
 
     # Place the detector and replica in one row
-    say "placing detector and replica ($nf fingers of $det_w/$det_l um)"
+    say "placing detector and replica ($nf fingers of [dict get $nmos_size w]/[dict get $nmos_size l] um)"
     # Shorten the gate contacts to 90 % so that the narrow drain and source
     # pads can be filled up to the metal1 minimum area (M1.d).
-    magic::gencell sg13g2::sg13_lv_nmos nmos w $det_w l $det_l nf $nf guard 1 viagate 0 polycov 90
+    magic::gencell sg13g2::sg13_lv_nmos nmos w [dict get $nmos_size w] l [dict get $nmos_size l] nf $nf \
+        guard 1 viagate 0 polycov 90
     lassign [ring nmos] x1 y1
-    shift nmos [expr {$rx1 + 2.5 - $x1}] [expr {$channel_top - $y1}]
+    shift nmos [expr {$rx1 - $x1}] [expr {$channel_top - $y1}]
     lassign [ring nmos] nx1 ny1 nx2 ny2
 
-    # Place the load and its diode in one n-well
-    # The ring stops 3.6 um short of the array so that the last load column
-    # clears the riser of the transimpedance resistor.
-    say "placing load and diode ($pmos_rows x $pmos_columns fingers of $load_w/$load_l um)"
-    magic::gencell sg13g2::sg13_lv_pmos pmos w $load_w l $load_l nf $pmos_columns m $pmos_rows \
-        guard 1 viagate 0
-    lassign [ring pmos] x1 y1 x2
-    shift pmos [expr {$rx2 - 3.6 - $x2}] [expr {$channel_top - $y1}]
-    lassign [ring pmos] px1 py1 px2 py2
+    # Place the load mirror in one n-well at the right edge, over the detector row
+    # Magic refuses the well over the substrate type around the detector
+    # ring, so the two instances abut. That is 0.07 um more than NW.f needs.
+    say "placing load mirror ($pmos_rows x $pmos_columns fingers of [dict get $pmos_size w]/[dict get $pmos_size l] um)"
+    magic::gencell sg13g2::sg13_lv_pmos pmos w [dict get $pmos_size w] l [dict get $pmos_size l] \
+        nf $pmos_columns m $pmos_rows guard 1 viagate 0
+    lassign [bounds pmos] x1 y1 x2
+    shift pmos [expr {$cell_x2 - $x2}] [expr {$ny2 + 0.28 - $y1}]
 
-    # Place the replica and bypass capacitors in one row over the array
-    # The row is wider than the array, so it starts at the left edge of the
-    # cell and the cell grows to the right. The replica units go first to lie
-    # under the irep track.
-    say "placing $replica_caps replica and $caps bypass cap_cmim units over the array"
-    magic::gencell sg13g2::cap_cmim crep w $replica_cap_w l $replica_cap_l nx $replica_caps ny 1
-    lassign [bounds crep] x1 y1 x2 y2
-    shift crep [expr {$cell_x1 - $x1}] [expr {($ry1 + $ry2 - $y2 - $y1) / 2.0}]
-    lassign [bounds crep] qx1 qy1 qx2 qy2
-    magic::gencell sg13g2::cap_cmim cbyp w $cap_w l $cap_l nx $caps ny 1
-    lassign [bounds cbyp] x1 y1 x2 y2
-    shift cbyp [expr {$qx2 + 0.6 - $x1}] [expr {($ry1 + $ry2 - $y2 - $y1) / 2.0}]
-    lassign [bounds cbyp] cx1 cy1 cx2 cy2
-    set cell_x2 [expr {max($rx2, $cx2)}]
+    # Move the mirror right until its drain columns clear the detector row
+    # Each net of the channel drops from the rightmost of its columns.
+    lassign [spot pmos [pin D 0 0 $pmos_rows]] pmos_x0
+    set pmos_pitch [expr {[lindex [spot pmos [pin S 1 0 $pmos_rows]] 0] - $pmos_x0}]
+    set shortfall 0
+    foreach net $channel {
+        set region [lindex [lsearch -exact -all $pmos_nets $net] end]
+        if {$region ne ""} {
+            set x [expr {$pmos_x0 + $region * $pmos_pitch}]
+            set shortfall [expr {max($shortfall, $nx2 + 0.41 - $x)}]
+        }
+    }
+    if {$shortfall > 0} {
+        shift pmos [expr {ceil($shortfall * 100) / 100.0}] 0
+        set pmos_x0 [lindex [spot pmos [pin D 0 0 $pmos_rows]] 0]
+        set cell_x2 [lindex [bounds pmos] 2]
+    }
+    lassign [ring pmos] px1 py1 px2 py2
+    set cell_x1 [expr {min($cell_x1, $px1 - 0.28)}]
+
+    # Lay out the tracks over the load mirror, its gate net on top
+    # A net of the channel with several columns joins them up here too.
+    set upper {}
+    foreach net [lsort -unique $pmos_nets] {
+        if {$net ni {vdd iload} && ([count $net $pmos_nets] > 1 || ($net in $ports && $net ni $channel))} {
+            lappend upper load:$net
+        }
+    }
+    lappend upper load:iload
+    foreach key $upper {
+        set track($key) [expr {$py2 + 0.38 + [lsearch $upper $key] * 0.52}]
+    }
 
     say "routing"
     set taps {}
@@ -281,119 +441,135 @@ proc build {} {
     }
 
     # Route the detector row
+    # An inner net of a stack that has a single diffusion needs no wire, but
+    # its metal2 pad is stretched to the minimum area (M2.d).
     lassign [spot nmos D0] nmos_x0 nmos_y
     set nmos_pitch [expr {[lindex [spot nmos S1] 0] - $nmos_x0}]
     for {set region 0} {$region <= $nf} {incr region} {
+        set net [lindex $nmos_nets $region]
         set x [expr {$nmos_x0 + $region * $nmos_pitch}]
         rect m1 [expr {$x - 0.15}] [expr {$nmos_y - 0.16}] [expr {$x + 0.15}] [expr {$nmos_y + 0.16}]
-        if {$region % 2 == 0} {
+        if {$net eq "vss"} {
             ring_tap $x [expr {$nmos_y + 0.145}] $ny1 below
+        } elseif {[info exists track($net)]} {
+            drop $x [expr {$nmos_y + 0.145}] $net
         } else {
-            drop $x [expr {$nmos_y + 0.145}] [expr {$region < $det_fingers ? "vd" : "irep"}]
+            riser $x [expr {$nmos_y - 0.33}] [expr {$nmos_y + 0.33}]
         }
     }
     for {set finger 0} {$finger < $nf} {incr finger} {
+        set net [lindex $nmos_gates $finger]
         lassign [spot nmos G$finger] x y
         set y [expr {2 * $nmos_y - $y}]
         via1 $x $y
-        drop $x [expr {$y + 0.15}] [expr {$finger < $det_fingers ? "rf" : "irep"}]
+        drop $x [expr {$y + 0.15}] $net
     }
 
-    # Tie the detector ring to the array ring
-    set x [expr {$nmos_x0 + $det_fingers * $nmos_pitch}]
-    riser $x [expr {$ry2 - 0.25}] [expr {$ny1 + 0.10}]
-    rect m1 [expr {$x - 0.15}] [expr {$ry2 - 0.26}] [expr {$x + 0.15}] [expr {$ry2 + 0.05}]
-    via1 $x [expr {$ry2 - 0.10}]
+    # Tie the detector ring to the array ring under the source that the detector shares
+    set region [lindex [concat $nmos_joins [lsearch -exact $nmos_nets vss]] 0]
+    set tie_x [expr {$nmos_x0 + $region * $nmos_pitch}]
+    riser $tie_x [expr {$ry2 - 0.25}] [expr {$ny1 + 0.10}]
+    rect m1 [expr {$tie_x - 0.15}] [expr {$ry2 - 0.26}] [expr {$tie_x + 0.15}] [expr {$ry2 + 0.05}]
+    via1 $tie_x [expr {$ry2 - 0.10}]
 
-    # Route the load rows
+    # Route the load mirror
+    # Every column joins its rows with one riser.
     set top_row [expr {$pmos_rows - 1}]
-    lassign [spot pmos D0_0] pmos_x0
-    set pmos_pitch [expr {[lindex [spot pmos S1_0] 0] - $pmos_x0}]
     for {set row 0} {$row < $pmos_rows} {incr row} {
-        set pmos_y($row) [lindex [spot pmos D0_$row] 1]
+        set pmos_y($row) [lindex [spot pmos [pin D 0 $row $pmos_rows]] 1]
     }
-    set iload_y [expr {$py2 + 0.38}]
+    set bottom_pad [expr {$pmos_y(0) - 0.22}]
+    set top_pad [expr {$pmos_y($top_row) + 0.22}]
     for {set region 0} {$region <= $pmos_columns} {incr region} {
+        set net [lindex $pmos_nets $region]
         set x [expr {$pmos_x0 + $region * $pmos_pitch}]
-        if {$region % 2 == 0} {
-            ring_tap $x [expr {$pmos_y(0) - 0.22}] $py2 above
-        } elseif {$region < $pmos_columns} {
-            drop $x [expr {$pmos_y($top_row) + 0.22}] vd
-        } else {
-            drop $x [expr {$pmos_y([expr {$top_row - 1}]) + 0.22}] vd
-            set iload_from($x) [expr {$pmos_y($top_row) - 0.22}]
+        if {$net eq "vdd"} {
+            ring_tap $x $bottom_pad $py2 above
+            continue
+        }
+        if {$net in $channel && $region == [lindex [lsearch -exact -all $pmos_nets $net] end]} {
+            drop $x $top_pad $net
+        }
+        if {[info exists track(load:$net)]} {
+            drop $x $bottom_pad load:$net
+        } elseif {$pmos_rows > 1} {
+            riser $x $bottom_pad $top_pad
         }
     }
     for {set finger 0} {$finger < $pmos_columns} {incr finger} {
-        lassign [spot pmos G${finger}_0] x y
         for {set row 0} {$row < $pmos_rows} {incr row} {
-            via1 $x [lindex [spot pmos G${finger}_$row] 1]
+            lassign [spot pmos [pin G $finger $row $pmos_rows]] x y
+            via1 $x $y
         }
-        set iload_from($x) [expr {$y - 0.15}]
+        lassign [spot pmos [pin G $finger 0 $pmos_rows]] x y
+        drop $x [expr {$y - 0.15}] load:iload
     }
-    foreach x [array names iload_from] {
-        riser $x $iload_from($x) [expr {$iload_y + 0.15}]
-        via1 $x $iload_y
-    }
-    set iload_x1 [expr {[lindex [lsort -real [array names iload_from]] 0] - 0.15}]
-    rect m1 $iload_x1 [expr {$iload_y - $half_track}] $cell_x2 [expr {$iload_y + $half_track}]
 
-    # Join the capacitor units
-    join_units $qx1 $qy1 $qx2 $qy2 $replica_caps
+    # Join the capacitor units and the bottom plates of both rows
     join_units $cx1 $cy1 $cx2 $cy2 $caps
-    rect m5 $qx2 [expr {max($qy1, $cy1)}] $cx1 [expr {min($qy2, $cy2)}]
+    join_units $qx1 $qy1 $qx2 $qy2 $replica_caps
+    rect m5 [expr {max($cx1, $qx1)}] $cy2 [expr {min($cx2, $qx2)}] $qy1
 
     # Tie the top plates to their tracks
-    top_plate $qx1 $qx2 $qy2 $replica_caps irep
-    top_plate $cx1 $cx2 $cy2 $caps vd
-
-    # Tie the bottom plate to the array ring
-    # Via4 must keep 0.81 um from the MIM (MIM.i), so the ties sit on tabs of
-    # the bottom plate just below and above the row rather than under it.
-    set x [expr {$rx1 - 0.25}]
-    set tie_y [expr {$qy1 - 0.5}]
-    foreach {y edge} [list $tie_y $qy1 [expr {$qy2 + 0.5}] $qy2] {
-        rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$rx1 + 0.26}] [expr {$y + 0.2}]
-        foreach layer {m2 m3 m4} {
-            rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-        rect m5 [expr {$x - 0.2}] [expr {min($y - 0.2, $edge)}] [expr {$x + 0.2}] [expr {max($y + 0.2, $edge)}]
-        foreach layer {via1 via2 via3 via4} {
-            rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        }
+    # The replica row reaches over the channel, so its via stack sits low in
+    # the row, where the array leaves metal2 free.
+    set stack_x2 [top_plate $cx2 [expr {$cy2 - 1.62}] vd]
+    set stack_x2 [expr {max($stack_x2, [top_plate $qx2 [expr {$qy1 + 1.62}] irep])}]
+    if {$stack_x2 > $cell_x2} {
+        error "the capacitor via stacks run past the right edge of the cell"
     }
 
-    # Draw the channel tracks
-    foreach net {vref irep rf vd} {
+    # Tie the bottom plate to the right edge of the array ring
+    set x [expr {$rx2 - 0.21}]
+    set y [expr {($cy1 + $cy2) / 2.0}]
+    rect m5 [expr {$cx2 - 0.6}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    foreach layer {m1 m2 m3 m4} {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach layer {via1 via2 via3 via4} {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # Draw the tracks
+    # Port tracks run to their label at the cell edge, inner ones only as far
+    # as their taps.
+    foreach key [concat $channel $upper] {
         set xs {}
         foreach {tap x} $taps {
-            if {$tap eq $net} {lappend xs $x}
+            if {$tap eq $key} {lappend xs $x}
         }
         set xs [lsort -real $xs]
-        if {$net eq "vd"} {
-            set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {[lindex $xs end] + 0.15}]
+        if {$key in {vd load:iload}} {
             set x2 $cell_x2
-        } else {
+        } elseif {$key in {vref irep rf}} {
             set x1 $cell_x1
-            set x2 [expr {[lindex $xs end] + 0.15}]
         }
-        rect m1 $x1 [expr {$track($net) - $half_track}] $x2 [expr {$track($net) + $half_track}]
+        rect m1 $x1 [expr {$track($key) - $half_track}] $x2 [expr {$track($key) + $half_track}]
     }
+
+    # Stretch the mirror's n-well over its tracks to the top of the cell
+    # Magic's resistance extraction takes the substrate as a 3 kOhm/sq sheet
+    # out to the cell's bounding box. A strip of it left above the well joins
+    # both sides of the cell as a vss wire of about 500 kOhm.
+    set cell_y2 [expr {max($track(load:iload) + 0.15, $qy2)}]
+    rect nwell [expr {$px1 - 0.28}] $py2 [expr {$px2 + 0.28}] $cell_y2
 
     # Label the ports
     say "labelling ports"
-    label_port vss $cell_x1 [expr {$tie_y - 0.2}] [expr {$rx1 - 0.05}] [expr {$tie_y + 0.2}]
+    set y [expr {($ry1 + $ry2) / 2.0}]
+    label_port vss [expr {$rx1 + 0.1}] [expr {$y - 0.2}] [expr {$rx1 + 0.26}] [expr {$y + 0.2}]
     foreach net {rf vref irep} {
         label_port $net $cell_x1 [expr {$track($net) - $half_track}] \
             [expr {$cell_x1 + 0.4}] [expr {$track($net) + $half_track}]
     }
     set y [expr {($py1 + $py2) / 2.0}]
-    rect m1 [expr {$px2 - 0.26}] [expr {$y - 0.15}] $cell_x2 [expr {$y + 0.15}]
-    label_port vdd [expr {$cell_x2 - 0.4}] [expr {$y - 0.15}] $cell_x2 [expr {$y + 0.15}]
-    label_port iload [expr {$cell_x2 - 0.4}] [expr {$iload_y - $half_track}] \
-        $cell_x2 [expr {$iload_y + $half_track}]
-    label_port vd [expr {$cell_x2 - 0.4}] [expr {$track(vd) - $half_track}] \
-        $cell_x2 [expr {$track(vd) + $half_track}]
+    label_port vdd [expr {$px2 - 0.26}] [expr {$y - 0.15}] $cell_x2 [expr {$y + 0.15}]
+    foreach {net key} {iload load:iload vd vd} {
+        label_port $net [expr {$cell_x2 - 0.4}] [expr {$track($key) - $half_track}] \
+            $cell_x2 [expr {$track($key) + $half_track}]
+    }
 
     # Check the drawn cell
     say "running magic drc"
@@ -414,7 +590,6 @@ proc build {} {
 
     # Report the cell size
     set cell_y1 $ry1
-    set cell_y2 [expr {$iload_y + 0.15}]
     set width [expr {$cell_x2 - $cell_x1}]
     set height [expr {$cell_y2 - $cell_y1}]
     say [format "bounding box (%.3f, %.3f) to (%.3f, %.3f) um, %.2f x %.2f um, area %.1f um2" \

@@ -48,8 +48,8 @@ foreach {name old new message} {
     zero      "load_l 10 "         "load_l 0 "           {*detector size load_l is '0'*not a positive number*}
     word      "segment_l 38.92 "   "segment_l long "     {*detector size segment_l is 'long'*not a positive number*}
     hex       "resistor_w 0.5 "    "resistor_w 0x1 "     {*detector size resistor_w is '0x1'*not a positive number*}
-    fraction  "load_ratio 8 "      "load_ratio 7.5 "     {*detector size load_ratio is '7.5'*not a whole count*}
-    missing   "        load_ratio 8 \\\n" ""             {*detector sizes of design/wurx/wurx.tcl have no load_ratio*}
+    fraction  "rt_segments 50 "    "rt_segments 49.5 "   {*detector size rt_segments is '49.5'*not a whole count*}
+    missing   "        rt_segments 50 \\\n" ""          {*detector sizes of design/wurx/wurx.tcl have no rt_segments*}
     unknown   "caps 2 "            "caps 2 cap_ww 3 "    {*detector sizes of design/wurx/wurx.tcl hold cap_ww, which has no kind*}
 } {
     test design-size-$name "a $name size is refused by name and nothing is written" -setup {

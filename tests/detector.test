@@ -12,17 +12,16 @@ if {[catch {::burlix::design::run_bench $design wurx_detector_op tt build/tests/
 puts "tests: detector at tt: $figures"
 
 # Compare with the hand calculation
-test detector-current {the detector carries the replica current times the finger ratio} -body {
-    set replica_ua [expr {1e6 * [dict get $law replica]}]
-    set hand_ua [expr {$replica_ua * [dict get $sizes fingers] / [dict get $sizes replica_fingers]}]
+test detector-current {the detector carries the bias law's current when the replica carries its own} -body {
+    set hand_ua [expr {1e6 * [dict get $law detector]}]
     set error [expr {[dict get $figures idet_ua] / $hand_ua - 1}]
     puts "tests: detector current [format %.4f [dict get $figures idet_ua]] uA, hand [format %.4f $hand_ua] uA"
     expr {abs($error) < 0.03}
 } -result 1
 
 test detector-load {the load carries its input current times the load ratio} -body {
-    set input_ua [expr {1e6 * [dict get $law detector] / [dict get $sizes load_ratio]}]
-    set hand_ua [expr {$input_ua * [dict get $sizes load_ratio]}]
+    set input_ua [expr {1e6 * [dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]
+    set hand_ua [expr {$input_ua * [::wurx::detector::load_ratio $sizes]}]
     expr {abs([dict get $figures iload_ua] / $hand_ua - 1) < 0.03}
 } -result 1
 
@@ -34,7 +33,7 @@ test detector-load {the load carries its input current times the load ratio} -bo
 # its hand value from the sheet resistance and the end resistances.
 test detector-drain {the drain sits at vref plus RT times the current difference within 3 %} -body {
     set extra 40e-9
-    set iload [expr {([dict get $law detector] + $extra) / [dict get $sizes load_ratio]}]
+    set iload [expr {([dict get $law detector] + $extra) / [::wurx::detector::load_ratio $sizes]}]
     set unbalanced [::burlix::design::run_bench $design wurx_detector_op tt build/tests/runs [dict create iload $iload]]
     set length [expr {1e-6 * [dict get $sizes segment_l] * [dict get $sizes rt_segments]}]
     set width [expr {1e-6 * [dict get $sizes resistor_w]}]
@@ -55,6 +54,6 @@ test detector-peak {the replica puts the gate within 1 mV of the bias law's gate
 } -result 1
 
 test detector-supply {the supply carries the load and its diode input} -body {
-    set input_ua [expr {1e6 * [dict get $law detector] / [dict get $sizes load_ratio]}]
+    set input_ua [expr {1e6 * [dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]
     expr {abs([dict get $figures idd_ua] - [dict get $figures iload_ua] - $input_ua) < 0.01 * $input_ua}
 } -result 1

@@ -154,7 +154,7 @@ test ripple-hand {the ripple at vd is 2 gm A / (2 pi f C) within 10 %} -body {
     # Read gm and the bypass capacitance from an operating point
     set lines [list "vsupply vdd 0 1.2" "vreference vref 0 [dict get $sizes vref]" "vsource source 0 0" \
         "ccouple source rf 10p" "ireplica 0 irep [dict get $law replica]" \
-        "iload iload 0 [expr {[dict get $law detector] / [dict get $sizes load_ratio]}]" \
+        "iload iload 0 [expr {[dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]" \
         [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
         .control op "let gm = @n.x1.xmdet.nsg13_lv_nmos\[gm\]" "echo gm = \$&gm" .endc]
     set deck [::burlix::ngspice::deck "ripple hand" $header [list $netlist [join $lines \n]]]
@@ -194,8 +194,12 @@ test detbias-hand {steps_off of a replica at 0.8 times its current is the hand d
 
     # Find the diode's gate voltage at that current in a second sweep
     set current [expr {[dict get $shifted replica] / [dict get $sizes replica_fingers]}]
-    set lines [list "vg g 0 0.4" "XM1 g g 0 0 sg13_lv_nmos w=[dict get $sizes finger_w]u l=[dict get $sizes l]u ng=1 m=1" \
-        ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control "dc vg 0.3 0.6 0.001" \
+    set lines [list "vg g 0 0.4"]
+    set stack [dict get $sizes replica_stack]
+    for {set k 1} {$k <= $stack} {incr k} {
+        lappend lines "XM$k [expr {$k == 1 ? "g" : "n$k"}] g [expr {$k == $stack ? 0 : "n[expr {$k + 1}]"}] 0 sg13_lv_nmos w=[dict get $sizes finger_w]u l=[dict get $sizes l]u ng=1 m=1"
+    }
+    lappend lines ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control "dc vg 0.3 0.6 0.001" \
         "let idiode = -i(vg)" "wrdata diode.txt idiode" "echo swept = 1" .endc]
     set deck [::burlix::ngspice::deck "replica diode" $header [list [join $lines \n]]]
     ::burlix::ngspice::run $runs/detbias-diode $deck {swept}

@@ -110,6 +110,21 @@ test run-environment {a run sees one thread and the kit, and the caller's settin
     array set ::env $saved
 } -result {1.0 1.0 7 sky130A}
 
+# Tell convergence aids from failures
+test log-dynamic-gmin {a failed dynamic gmin stepping that true gmin stepping completes is no failure} -body {
+    ::burlix::ngspice::first_failure "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nvalue = 1" none
+} -result none
+
+foreach {name line} {
+    true-gmin   "Warning: True gmin stepping failed"
+    source      "Warning: source stepping failed"
+    aborted     "dc simulation(s) aborted"
+    dynamic-end "Warning: Dynamic gmin stepping failed, iteration limit reached"
+} {
+    test log-$name "a log with '$line' is a failure" -body [list \
+        ::burlix::ngspice::first_failure "Warning: Dynamic gmin stepping failed\n$line" none] -result $line
+}
+
 test deck-end {every .end of a part is dropped and one is written last} -body {
     ::burlix::ngspice::deck title "* header" [list "R1 a 0 1k\n.end" "R2 a 0 2k\n.END\n"]
 } -result {* title

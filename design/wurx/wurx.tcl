@@ -5,6 +5,8 @@ namespace eval ::wurx {
 }
 
 source [file join [file dirname [info script]] detector.tcl]
+source [file join [file dirname [info script]] budget.tcl]
+source [file join [file dirname [info script]] size.tcl]
 
 # Collect the checked sizes
 namespace eval ::wurx {
@@ -14,10 +16,13 @@ namespace eval ::wurx {
     # Declare the receiver's commands
     variable commands {
         study   {spec {} run ::wurx::detector::run_study}
+        size    {spec {} run ::wurx::size::run}
         bias    {spec {} run ::wurx::detector::run_bias}
         detbias {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench detbias}}
         carrier {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench carrier}}
         nqs     {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench nqs}}
+        detnoise {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench detnoise}}
+        imbalance {spec {CORNER? --netlist FILE} run ::wurx::detector::run_imbalance}
         report  {spec {--folder FOLDER} run ::wurx::detector::run_report}
         report-signoff {spec {--folder FOLDER --signoff FOLDER} run ::wurx::detector::run_report_signoff}
     }
