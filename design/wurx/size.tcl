@@ -388,7 +388,15 @@ proc ::wurx::size::run {design options} {
         "        noise_limit_uv \{[join [dict values [dict map {name limit} $noise_limits {format "%s %.1f" $name $limit}]]]\}" \
         [format "        imbalance_limit_na %.1f" [expr {1e9 * $imbalance_limit}]] \
         [format "        area_estimate_um2 %.0f" [dict get $area total_um2]] "    \}" "\}"
-    ::burlix::write_text build/size/chain_size.tcl "[join $lines \n]\n"
-    file copy -force build/size/chain_size.tcl $written
-    puts "burlix: wrote $written and build/doc/budget.rst"
+
+    # Leave an unchanged file alone, because a newer design file makes every
+    # built view stale.
+    set text "[join $lines \n]\n"
+    ::burlix::write_text build/size/chain_size.tcl $text
+    if {[file readable $written] && [::burlix::read_text $written] eq $text} {
+        puts "burlix: $written is unchanged, wrote build/doc/budget.rst"
+    } else {
+        ::burlix::write_text $written $text
+        puts "burlix: wrote $written and build/doc/budget.rst"
+    }
 }
