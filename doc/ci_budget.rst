@@ -89,10 +89,10 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
    * - faults
      - sign-off's fault runs
      - 4 entries, 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias, which reruns detbias at all five corners)
-     - 1,616 s with the search of nine biases
+     - 948 s on two cores, 1,616 s on six with the search of nine biases
      - 12 min of CPU
 
-``.ci/run`` took CI_TOTAL in all on two cores.
+``.ci/run`` took 1,815 s in all on a clean clone held to two cores, of which the specification rows took 578 s and the fault runs 948 s. The own tests ended with 394 passed and none failed.
 
 detbias is the dearest bench. It simulates three copies of the extracted cell for 70 ns at 10 ps (seven biases of ten periods), and since release 0.2 the load's stacks run at their bias current, because with the load's input tied off the nets inside the stacks float and the operating point of the extracted cell failed. With the load running, the KLU solver cut the time step below 1 ps at ss_cold and fs and a corner took hours, so the search uses ngspice's own sparse solver. With nine biases of twelve periods it took five to six minutes a corner, and the fault entry detector_bias_quarter_detbias reruns all five corners one after another, which would have left too little of the 60 minutes. The search was therefore cut to seven biases averaged over eight periods, about three minutes a corner. The carrier and noise benches keep KLU. Each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads. The times above are from one sign-off run on six cores, with the five benches of a kind in parallel, and the detbias time from the shortened search on the extracted netlist, five corners in parallel.
 

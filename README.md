@@ -27,13 +27,11 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 
 The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first. The own tests end with a line of the form `N passed, N failed`, and `tclsh tests/all.tcl NAME ...` runs only the named suites.
 
-The times below are from clean clones on one machine, held to two of its cores with `taskset` or given all eight. Each command started from an empty build/, so `make test` and `make check` include the CACE install and the device tables.
+The time below is from a clean clone held to two cores of one machine with `taskset`, starting from an empty build/, so it includes the CACE install and the device tables. The times of `make` and `make test` were not measured again for this release.
 
-| Command | Two cores | Eight cores |
-|---|---|---|
-| `make` | 4 s | 4 s |
-| `make test` | 100 s | 63 s |
-| `make check` | 469 s | 259 s |
+| Command | Two cores |
+|---|---|
+| `bash .ci/run` (which calls `make check`) | 1,815 s |
 
 `bin/burlix` is the command-line entry, and `bin/burlix` alone lists every command with its arguments. A command refuses an unknown option or an extra argument. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix detbias ff_hot`, `bin/burlix carrier ff_hot`, `bin/burlix nqs`, `bin/burlix detnoise` and `bin/burlix imbalance` run the detector's bias proof, carrier bench, model comparison, noise bench and 40-seed mismatch bench on the schematic, or on another netlist with `--netlist FILE`, at tt where no corner is given. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst). Every number you give must be a plain decimal number.
 
