@@ -5,7 +5,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OMP_NUM_THREADS := 1
 
-CELLS := wurx_detector
+CELLS := wurx_detector wurx_bias
+RESISTOR_CELLS := wurx_detector
 DESIGN := $(wildcard design/wurx/*.tcl)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 CORNERS := tt ss_cold ff_hot sf fs
@@ -43,8 +44,8 @@ build/layout/%.gds: layout/%.tcl $(DESIGN) layout/extblock.py
 	@echo "layout: drawing $*"
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
-		|| { tail -20 build/layout/$*.magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+		|| { tail -20 build/layout/$*.magic.log; rm -f $@; exit 1; }
+	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; exit 1; })
 
 # Sweep each device at each corner, one ngspice process per core
 tables:
@@ -67,9 +68,16 @@ $(VENV)/bin/cace:
 		|| { tail -20 build/cace-install.log; echo "cace: CACE did not install (log in build/cace-install.log)"; rm -rf $(VENV); exit 1; }
 	@echo "cace: installed $$($(VENV)/bin/cace --version)"
 
-# Run the detector's datasheet, or its bench on the plain path where CACE is missing
+# Run every cell's datasheet, or its bench on the plain path where CACE is missing
+# Go on past a failed sheet, and exit with 1 if any failed, else 3 if any was not judged
 datasheet: netlists $(BIAS)
-	./bin/burlix datasheet cace/wurx_detector.yaml
+	@status=0; \
+	for sheet in cace/wurx_detector.yaml cace/wurx_bias.yaml; do \
+		echo "./bin/burlix datasheet $$sheet"; \
+		./bin/burlix datasheet $$sheet; code=$$?; \
+		if [ $$code -eq 1 ] || [ $$status -eq 0 ]; then status=$$code; fi; \
+	done; \
+	exit $$status
 
 # Study the detector's size at tt
 study: tables
@@ -86,7 +94,7 @@ save-study: study
 report: netlists $(BIAS)
 	./bin/burlix report
 
-# Size the chain from the detector's measured figures
+# Size the chain and the bias cell from the detector's measured figures
 size: netlists tables $(BIAS)
 	./bin/burlix size
 
@@ -94,9 +102,10 @@ size: netlists tables $(BIAS)
 save-docs: report
 	./bin/burlix report-signoff
 	cp build/doc/detector_signoff.rst build/doc/detector_imbalance.rst build/doc/detector_bias_law.rst build/doc/wurx_detector_op.rst doc/tables/
+	cp build/doc/bias_signoff.rst doc/tables/
 	cp build/doc/detector_measured.tcl design/wurx/
 	$(MAKE) size
-	cp build/doc/budget.rst doc/tables/
+	cp build/doc/budget.rst build/doc/bias_size.rst doc/tables/
 
 # Draw the table plots kept in doc/plots
 plots: tables

@@ -92,7 +92,7 @@ proc ::burlix::peak::fit_peak {xs ys half} {
     }
     set a [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2) + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
     set b [expr {($n * ($t1 * $s4 - $t2 * $s3) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
-    set c [expr {($n * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $s3 * $t0) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
+    set c [expr {($n * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $s2 * $t1) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
     if {$c >= 0} {
         error "burlix: the points around the peak bend upwards, so they hold no top"
     }

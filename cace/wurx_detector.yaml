@@ -42,6 +42,10 @@ pins:
     description: Detector drain, which carries the rectified step
     type: signal
     direction: output
+  acq:
+    description: Acquisition from the start-up timer, high while the feed is bypassed
+    type: signal
+    direction: input
 
 default_conditions:
   corner:

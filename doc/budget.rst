@@ -42,9 +42,9 @@ Inputs
    * - Threshold
      - half the chain's step at each point, because the threshold follows the step
    * - Block currents
-     - the detector cell's from its bias law, and the plan's 0.4, 0.5, 0.15 and 0.25 uA for bias, amplifier, canceller and comparator
+     - the detector cell's from its bias law, and the plan's 0.6, 0.5, 0.15 and 0.25 uA for bias, amplifier, canceller and comparator
 
-The canceller, the comparator and the bias cell are not built yet, so their figures are planned values that those cells must meet. The noise with the loop closed is estimated, until the canceller exists, as the cell's density through a first-order high-pass at the loop's corner 1/(2 pi tau) and through the chain's two equal poles.
+The gain chain, the canceller and the comparator are not built yet, so their figures are planned values that those cells must meet. The bias cell is sized after the budget, from its results (doc/wurx_bias.rst). The noise with the loop closed is estimated, until the canceller exists, as the cell's density through a first-order high-pass at the loop's corner 1/(2 pi tau) and through the chain's two equal poles.
 
 The loop removes part of the step before data rises. The sizing integrates the chain's two poles and the loop's integrator in time, with the integrator running until the chain's output reaches the threshold and holding after it, and takes S as the full step less what the loop removed by then.
 
@@ -55,6 +55,6 @@ The search covers a gain of 34, 37 and 40 dB, a chain pole of 5 to 20 kHz and a 
 
 .. include:: tables/budget.rst
 
-Both inequalities hold at every corner and temperature with a spare of 4.3 dB or more, so no point is a risk. The spare is least at 85 degC, where the detector's step is smallest, and the noise term is most of E everywhere. The window of threshold over step in which both inequalities keep 3 dB is what the bias cell's threshold current must follow over process and temperature.
+Both inequalities hold at every corner and temperature with a spare of 4.6 dB or more, so no point is a risk. The spare is least at 85 degC, where the detector's step is smallest, and the noise term is most of E everywhere. The window of threshold over step in which both inequalities keep 3 dB is what the bias cell's threshold current must follow over process and temperature, and the bias sizing centres it there.
 
-The canceller must trim 4 sigma of the detector cell's imbalance and of the chain's own offset referred to a current at vd. That is 50.8 nA against the 60 nA planned for the VI converter, which gives the limit of 14.5 nA sigma for the detector_imbalance row. The limits of the detector_noise rows (10 Hz to 20 kHz at vd) come from scaling the cell's density at each point until the spare falls to 3 dB. A corner's limit is its noise at its own temperature times the least of its three scales. The sizing gives 222 uV at tt, 215 uV at sf, 229 uV at fs, 256 uV at ss_cold and 192 uV at ff_hot, against 172, 171, 172, 195 and 151 uV measured, and the rows hold 215 uV at tt, sf and fs, 255 uV at ss_cold and 190 uV at ff_hot. The area estimate from the sizes and the plan's items is 15,600 um² against the 20,000 um² limit.
+The canceller must trim 4 sigma of the detector cell's imbalance and of the chain's own offset referred to a current at vd. With the imbalance of 9.6 nA sigma on the schematic that is 39.0 nA against the 60 nA planned for the VI converter. The planned range gives a limit of 14.9 nA sigma, and the detector_imbalance row holds 14.5 nA. The limits of the detector_noise rows (10 Hz to 20 kHz at vd) come from scaling the cell's density at each point until the spare falls to 3 dB. A corner's limit is its noise at its own temperature times the least of its three scales. The sizing gives 218 uV at tt, 211 uV at sf, 225 uV at fs, 249 uV at ss_cold and 190 uV at ff_hot, against 160, 159, 161, 181 and 141 uV measured, and the rows hold 211 uV at tt, sf and fs, 248 uV at ss_cold and 189 uV at ff_hot. The area estimate from the sizes and the plan's items is 15,600 um² against the 20,000 um² limit.

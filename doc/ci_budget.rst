@@ -38,13 +38,13 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      - 1 min of CPU
    * - detector study and cell study
      - ``make study``
-     - 11 candidates, 11 cell variants and 12 couplings and feeds, about 130 ngspice runs
-     - 105 s on one core
+     - 11 candidates, 14 cell variants and 12 couplings and feeds, about 150 ngspice runs
+     - 102 s on one core
      -
-   * - chain sizing
+   * - chain and bias sizing
      - ``make size``
-     - 15 corners and temperatures, 40 mismatch seeds, 60 grid points of the budget
-     - 60 s on one core
+     - 15 corners and temperatures, 40 mismatch seeds, 60 grid points of the budget, then the bias law study (6 cores at 15 points), 2 or 3 timer ramps and two checks of the cell at 15 points
+     - 560 s on one core, of which the bias cell takes about 6 minutes
      -
    * - document tables
      - ``make report``
@@ -86,13 +86,33 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      - 3 ngspice runs, the last of which does not start
      - 27 s
      - in the 6 min above
+   * - biasstart
+     - ``bin/burlix biasstart CORNER`` on the extracted bias cell
+     - 5 corners at 3 temperatures, one transient of 180 us each
+     - about 30 s a point
+     - not planned
+   * - biascur
+     - ``bin/burlix biascur CORNER`` on the extracted bias cell
+     - 5 corners at 3 temperatures, one operating point and the bias law each
+     - about 12 s a point
+     - not planned
+   * - biasline
+     - ``bin/burlix biasline`` on the extracted bias cell at tt
+     - 3 transients of 200 us
+     - about 2 min
+     - not planned
+   * - biasmismatch
+     - ``bin/burlix biasmismatch`` on the extracted bias cell
+     - 40 mismatch samples at tt, one operating point each
+     - 10 s a sample, about 7 min in all
+     - not planned
    * - faults
      - sign-off's fault runs
      - 4 entries, 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias, which reruns detbias at all five corners)
      - 948 s on two cores, 1,616 s on six with the search of nine biases
      - 12 min of CPU
 
-``.ci/run`` took 1,815 s in all on a clean clone held to two cores, of which the specification rows took 578 s and the fault runs 948 s. The own tests ended with 394 passed and none failed.
+``.ci/run`` took 1,815 s in all on a clean clone held to two cores before the bias cell came, of which the specification rows took 578 s and the fault runs 948 s. The bias cell adds about 6 minutes of sizing and about 17 minutes of CPU in its sign-off benches, which the one-core times above come from (a sign-off run on six cores and single runs on one), so the whole run is expected near 55 minutes on two cores. The bias benches first read their currents from settling transients at every point, which would have taken most of an hour of CPU, so the currents and mismatch benches now solve operating points, and only the start-up and supply benches simulate in time.
 
 detbias is the dearest bench. It simulates three copies of the extracted cell for 70 ns at 10 ps (seven biases of ten periods), and since release 0.2 the load's stacks run at their bias current, because with the load's input tied off the nets inside the stacks float and the operating point of the extracted cell failed. With the load running, the KLU solver cut the time step below 1 ps at ss_cold and fs and a corner took hours, so the search uses ngspice's own sparse solver. With nine biases of twelve periods it took five to six minutes a corner, and the fault entry detector_bias_quarter_detbias reruns all five corners one after another, which would have left too little of the 60 minutes. The search was therefore cut to seven biases averaged over eight periods, about three minutes a corner. The carrier and noise benches keep KLU. Each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads. The times above are from one sign-off run on six cores, with the five benches of a kind in parallel, and the detbias time from the shortened search on the extracted netlist, five corners in parallel.
 

@@ -41,7 +41,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - A replica of a quarter of the detector's size left a 4 sigma imbalance of 38 to 100 nA against a VI converter that spans about 48 nA, so the loop saturated.
      - high
      - Burlix computes the 4 sigma imbalance of detector, replica and load from the kit's mismatch coefficients and refuses a sizing whose imbalance exceeds the converter's linear range.
-     - The imbalance bench runs 40 fixed seeds of the kit's mismatch sections on the detector cell, and sign-off holds its sigma under 14.5 nA (detector_imbalance). imbalance-pelgrom in tests/detnoise.test compares the sigma with the kit's coefficients (12.5 nA against 13.3 nA on the schematic). ``bin/burlix size`` refuses a sizing whose 4 sigma trim exceeds the planned 60 nA of the VI converter, and the replica is now three fingers in series. The false_wake rows with 40 samples come with the top cell, and stay listed (wurx:spec:false_wake).
+     - The imbalance bench runs 40 fixed seeds of the kit's mismatch sections on the detector cell, and sign-off holds its sigma under 14.5 nA (detector_imbalance). imbalance-pelgrom in tests/detnoise.test compares the sigma with the kit's coefficients (12.5 nA against 13.3 nA on the schematic). ``bin/burlix size`` refuses a sizing whose 4 sigma trim exceeds the planned 60 nA of the VI converter, and the replica is now two segments of four fingers in series, which carry the detector's own current. The false_wake rows with 40 samples come with the top cell, and stay listed (wurx:spec:false_wake).
    * - 7
      - The kit's default MOS model is quasi-static, so a comparison of the chain at 1 GHz and at 10 MHz could not fail.
      - medium
@@ -61,12 +61,12 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - Mirrors of gm/ID 8 or less and sub-nanoampere tails can't be sized from tables that end at L = 10 um.
      - medium
      - The tables reach L = 50 um, mirrors are sized by area for 1 % current mismatch, and the canceller tail comes from a current divider.
-     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The detector's load mirror and replica are series stacks of 10 um segments, and mirror-mismatch in tests/detnoise.test holds the load mirror's current mismatch under 1 % (1 sigma) from the kit's coefficients. The mirrors and the current divider of the other cells come with them (burlix:todo:cell_bias, burlix:todo:cell_canceller).
+     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The detector's load mirror and replica are series stacks of 10 um segments, and mirror-mismatch in tests/detnoise.test holds the load mirror's current mismatch under 1 % (1 sigma) from the kit's coefficients. ``bin/burlix size`` sizes wurx_bias's mirrors by area for 1 % (1 sigma) with the input's gm/ID from the tables, as stacks of 10 um fingers (doc/tables/bias_size.rst), tests/bias.test checks that rule against Pelgrom's law by hand and its refusal of an output too small to meet it, and the bias_mismatch rows print the spread of the outputs over 40 samples on the extracted cell (doc/wurx_bias.rst). The canceller's current divider comes with that cell (burlix:todo:cell_canceller).
    * - 11
      - The supply budget left out the current that sets the comparator threshold.
      - medium
-     - The bias cell's budget of 0.4 uA holds the threshold current.
-     - The supply_current row. Comes with a later issue, and stays listed (wurx:spec:supply_current, burlix:todo:cell_bias).
+     - The bias cell's budget holds the threshold current.
+     - ``bin/burlix size`` counts ith in the bias cell's own supply current and refuses a sizing above the cell's budget at any corner and temperature, which is 0.6 uA since the reference core was chosen (doc/wurx_bias.rst). tests/bias.test checks that refusal with the worst point first and last. The bias_supply row prints the figure on the extracted cell. The receiver's supply_current row comes with the top cell, and stays listed (wurx:spec:supply_current).
    * - 12
      - The whole pattern at 1 GHz takes hours a corner and could not be resumed.
      - medium
@@ -93,7 +93,7 @@ A second reading of the plan found six more cases. The table gives the finding o
    * - 2
      - A PTAT threshold rises with temperature while the chain's step falls, so the threshold that holds at ff_hot leaves no noise margin at ss_cold.
      - The threshold current follows the chain's step, and the budget gets a lower bound of 4 sigma offset, half the hysteresis, droop and peak noise.
-     - ``bin/burlix size`` sets the threshold at half the chain's step at every corner and temperature, and prints the window of threshold over step in which both inequalities keep 3 dB (doc/budget.rst). The bias cell must deliver a threshold current within that window, and stays listed (burlix:todo:cell_bias).
+     - ``bin/burlix size`` sets the threshold at half the chain's step at every corner and temperature and finds the window of threshold over step in which both inequalities keep 3 dB (doc/budget.rst). It then centres wurx_bias's threshold current, which follows the reference core, in that window at every corner and temperature, through a resistor matched to the detector's transresistance (doc/wurx_bias.rst). tests/bias.test checks the centring with the narrowest window first and last. The comparator's threshold resistor and the pattern row that proves the whole come with later issues (burlix:todo:cell_comparator, wurx:spec:pattern_errors).
    * - 3
      - steps_off compared two maxima that both come from sweeping the gate, so a detector biased off its peak by its replica still read 0.
      - steps_off is taken from the gate voltage that the extracted cell's replica makes at the bias law's current, and the sweep step is fixed at 5 mV.
@@ -127,11 +127,11 @@ The plan's revision for the rest of the chain was read once more, and four findi
    * - 13
      - At power-up the gate charges through the feed with a 15 us time constant, so the boost walks towards a moving target and a sample that balances near the start state holds data high.
      - A start-up timer in wurx_bias holds the receiver in acquisition, bypasses the feed and lets the loop integrate both ways until it expires within 150 us. The powerup bench adds a sample next to the start state.
-     - Not built. burlix:todo:acquisition_timer, wurx:spec:powerup and wurx:spec:mc_powerup.
+     - The timer (acq) and the feed bypass (MBYP in wurx_detector) are built. The acquisition_window rows hold the window within 150 us and at ten gate time constants or more at every corner and temperature on the extracted cell, and the detector's cell study asks for a replica large enough for that (doc/wurx_bias.rst, doc/detector_study.rst). The canceller's two-way acquisition and the powerup bench come with later issues, and stay listed (burlix:todo:acquisition_timer, wurx:spec:powerup, wurx:spec:mc_powerup).
    * - 14
      - The detector cell's output noise is three times the detector's own, mostly the diode input's flicker noise through the 1:8 mirror, so the old sensitivity budget refused every sizing.
      - The budget's inequalities take E as the sum of offset, droop and 4.5 times the chain's noise with the loop closed, and the detector is judged by the cell's output noise and imbalance.
-     - The noise bench (``bin/burlix detnoise``) and the rows detector_noise and detector_step_over_noise, the cell study that chose a 1:2 mirror of stacked segments and a replica of three fingers in series (doc/detector_study.rst), and the budget report of ``bin/burlix size`` at every corner and temperature. noise-mirror in tests/detnoise.test compares the diode input's share at vd with its own noise times the mirror ratio.
+     - The noise bench (``bin/burlix detnoise``) and the rows detector_noise and detector_step_over_noise, the cell study that chose a 1:2 mirror of stacked segments and a replica of the detector's current as two segments of four fingers (doc/detector_study.rst), and the budget report of ``bin/burlix size`` at every corner and temperature. noise-mirror in tests/detnoise.test compares the diode input's share at vd with its own noise times the mirror ratio.
    * - 15
      - Mismatch ran only at tt, while the threshold follows the step and offsets stay fixed.
      - One mismatch bench per sample, run at tt by the locked rows and at ss_cold and ff_hot by mc_detect, mc_wake and mc_powerup.

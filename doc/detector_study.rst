@@ -46,15 +46,15 @@ Cell study
 
 The device's own drain noise is not what the chain sees. At vd the cell adds the noise of its load, its diode input, its replica and its feed, and in the cell of release 0.1 these took the output noise to 315 uV rms from 10 Hz to 20 kHz, so the step over the cell's noise was 5.3 where the device alone gave 18. The largest share was the flicker noise of MLD, which the 1:8 mirror multiplied by eight. The study therefore goes on to judge the cell around the chosen finger by its step at vd over its own output noise.
 
-``make study`` runs the cell study after the device study, at tt on the schematic. Each variant starts from the cell of release 0.1 and changes the load mirror's ratio, the load's area at the same current density (a stack of two or three 10 um segments, each wider in proportion), or the replica's length and width at the detector's density. For every variant the study finds the replica's current on the bias law, netlists the cell with xschem and runs the noise bench (``bin/burlix detnoise``, see doc/wurx_detector.rst). The step at vd is the rectified current at 1 GHz times the cell's transresistance at vd. A variant fits when the cell draws at most 1.2 uA, its transistors take at most 300 um² of gate, which is the detector's share of the plan's 5,000 um² for transistors and wiring, and the replica holds vd within 5 mV of vref. The best step over noise among the variants that fit is chosen.
+``make study`` runs the cell study after the device study, at tt on the schematic. Each variant starts from the cell of release 0.1 and changes the load mirror's ratio, the load's area at the same current density (a stack of two or three 10 um segments, each wider in proportion), or the replica's length and width at the detector's density. For every variant the study finds the replica's current on the bias law, netlists the cell with xschem and runs the noise bench (``bin/burlix detnoise``, see doc/wurx_detector.rst). The step at vd is the rectified current at 1 GHz times the cell's transresistance at vd. A variant fits when the cell draws at most 1.8 uA, its transistors take at most 300 um² of gate, which is the detector's share of the plan's 5,000 um² for transistors and wiring, the replica holds vd within 5 mV of vref, and ten time constants of the gate with the feed bypassed and 20 pF at rf last at most 75 us at tt. The last rule comes from the start-up timer of wurx_bias, which must hold acquisition for ten of these time constants and end within 150 us at every corner (doc/wurx_bias.rst). The time constant is the gate's capacitance over the replica's conductance, from a sweep of the replica stack 1 mV either side of its bias and an AC run of CREP, and at ff_hot it is about a fifth longer than at tt. The 1.2 uA of release 0.1 left no replica that meets it, so the cell's budget is 1.8 uA. The best step over noise among the variants that fit is chosen.
 
 .. include:: tables/detector_cell_study.rst
 
 The first table gives the variants, the second the feed and the coupling capacitor at rf for the chosen cell, and the third a gate bias that is sampled and held.
 
-The load mirror is the largest lever. At 1:8 the diode input's noise current leaves the mirror eight times larger while the diode carries an eighth of the current, so its share at vd grows with the ratio. A ratio of 1:2 with a load of four times the area brings the noise from 315 to 194 uV rms, but the diode's current takes the cell to 1.38 uA. The replica pays for it. Built as three fingers in series it carries a third of a finger's current at the detector's gate voltage with three times the gate area, so the cell draws 1.154 uA and its noise falls to 172 uV rms. The step over noise is 9.8, against 5.3 before, and that variant is chosen. A load of nine times the area gains 0.4 more and does not fit the gate area.
+The load mirror is the largest lever. At 1:8 the diode input's noise current leaves the mirror eight times larger while the diode carries an eighth of the current, so its share at vd grows with the ratio. A ratio of 1:2 with a load of four times the area brings the noise from 315 to 194 uV rms, but the diode's current takes the cell to 1.38 uA. Small replicas, such as three fingers in series, bring the noise to 172 uV rms but give a gate that settles too slowly for the start-up timer (258 us for ten time constants). The replicas that fit carry the detector's own current or three quarters of it. The chosen one is two segments in series of four fingers each, which carries the detector's current with twice its gate area. The cell draws 1.726 uA, its noise falls to 160 uV rms, and the step over noise is 10.5, against 5.3 in release 0.1. Ten gate time constants take 43 us at tt.
 
-What remains is spread over the detector's own flicker noise (about 91 uV at vd), the load's two segments, the replica's three and the feed (about 40 uV). A larger detector at the same density would lower the first, but it changes the device that the device study chose and the layout that detbias signs off, so it is left to a later release.
+What remains is spread over the detector's own flicker noise, the load's two segments, the replica's two and the feed. A larger detector at the same density would lower the first, but it changes the device that the device study chose and the layout that detbias signs off, so it is left to a later release.
 
 The feed and the coupling capacitor move the noise by 10 % at most. The replica's and the feed's noise reach the gate below the pole of the feed and the coupling capacitor, so a larger capacitor helps and a longer feed hurts. The datasheet asks for at least 10 pF at rf, the least value whose noise lies within 5 % of that at 20 pF, the largest allowed. The study stops with an error if that least value ever exceeds the 10 pF of the design.
 

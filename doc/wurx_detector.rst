@@ -3,7 +3,7 @@ wurx_detector
 
 wurx_detector rectifies the carrier. A common-source NMOS (MDET) is biased at the peak of d2Id/dVg2, so that a carrier of peak amplitude A raises its average drain current by (A²/4) d2Id/dVg2. The drain works into an rppd transimpedance resistor (RT, about 1 MOhm) tied to vref, which sets the output resistance and turns the rectified current into a voltage step at vd. A PMOS load (MLOAD) carries the detector's DC current, so that no DC current flows in RT at balance. It mirrors its diode input (MLD) at 1:2, and both are stacks of two 10 um segments, because the load's own noise at vd was the largest part of the cell's noise (see Noise and imbalance). A cap_cmim bypass (CBYP, 2 pF) on the drain removes the carrier and puts the baseband pole near 80 kHz.
 
-The gate bias comes from a diode-connected replica (MREP), three fingers of the detector's size in series, so that it carries a third of a finger's current at the detector's gate voltage. An rppd feed (RFEED, about 500 kOhm) carries the replica's voltage to the gate, and the carrier arrives at rf through the off-chip coupling network. The coupling capacitor must be 10 pF at least, because the feed's and the replica's noise reach the gate below the pole that it makes with the feed, and at most 20 pF. A second cap_cmim (CREP, 1 pF) holds the replica's node still against the carrier that comes back through the feed. Without it a 2 MHz carrier reached the replica at half its amplitude, and the replica's own rectification lowered the gate's bias so that the detector gave 7 % less than at 1 GHz.
+The gate bias comes from a diode-connected replica (MREP), two segments in series of four fingers of the detector's size each, so that it carries the detector's own current at the detector's gate voltage. An rppd feed (RFEED, about 500 kOhm) carries the replica's voltage to the gate, and the carrier arrives at rf through the off-chip coupling network. An NMOS switch (MBYP) bypasses the feed while acq is high, during the start-up timer of wurx_bias, so that the gate settles through the replica alone at power-up. The replica is as large as it is so that ten time constants of that settling, with 20 pF at rf, fit within the timer's window (doc/wurx_bias.rst). The coupling capacitor must be 10 pF at least, because the feed's and the replica's noise reach the gate below the pole that it makes with the feed, and at most 20 pF. A second cap_cmim (CREP, 1 pF) holds the replica's node still against the carrier that comes back through the feed. Without it a 2 MHz carrier reached the replica at half its amplitude, and the replica's own rectification lowered the gate's bias so that the detector gave 7 % less than at 1 GHz.
 
 Ports
 -----
@@ -35,6 +35,9 @@ Ports
    * - vd
      - output
      - detector drain, where the rectified step appears
+   * - acq
+     - input
+     - high while the start-up timer runs, which closes the feed bypass
 
 The load mirrors the current at iload twice onto the drain, so a trim current at iload moves the load by twice as much.
 
@@ -52,8 +55,11 @@ The detector study (doc/detector_study.rst) chose a 0.54/10 um detector, which t
    * - MDET
      - 2 fingers of 0.27/10 um
      -
-   * - MREP1 to MREP3
-     - 3 fingers of 0.27/10 um in series
+   * - MREP1, MREP2
+     - 4 fingers of 0.27/10 um, two in series
+     -
+   * - MBYP
+     - 0.5/0.13 um
      -
    * - MLD1, MLD2
      - 4 fingers of 1.0/10 um, two in series
@@ -86,7 +92,7 @@ Note that the current at the peak hardly moves with process and temperature, by 
 Operating point
 ---------------
 
-You run the operating-point bench with ``bin/burlix bench wurx_detector_op CORNER``. It feeds the replica and the load input from ideal sources at the bias law of the corner, ties vref to 0.6 V, and couples rf to ground through 10 pF. ``bin/burlix report`` runs it at every corner on the schematic and writes the table below, which sign-off holds equal to a fresh run. The current from vdd is that of the load and its diode input, so the cell draws it plus the replica current, 1.154 uA at tt.
+You run the operating-point bench with ``bin/burlix bench wurx_detector_op CORNER``. It feeds the replica and the load input from ideal sources at the bias law of the corner, ties vref to 0.6 V, and couples rf to ground through 10 pF. ``bin/burlix report`` runs it at every corner on the schematic and writes the table below, which sign-off holds equal to a fresh run. The current from vdd is that of the load and its diode input, so the cell draws it plus the replica current, 1.726 uA at tt.
 
 .. include:: tables/wurx_detector_op.rst
 
@@ -99,11 +105,11 @@ Bias proof and carrier
 
 Sign-off runs three benches on the extracted cell at every corner, through ``bin/burlix detbias``, ``bin/burlix carrier`` and ``bin/burlix nqs``. You can run each on the schematic with ``bin/burlix detbias CORNER``, or on another netlist with ``--netlist FILE``, with or without a corner. The corner is tt when none is given.
 
-detbias sweeps the detector's gate in steps of 5 mV with its drain held at 0.6 V and finds the peak of d2Id/dVg2. It then searches seven gate biases, one step apart about that peak, for the largest rectified current of a 20 mV carrier at 1 GHz with 100 points a period. Two copies of the cell see the carrier at +A and -A and a third sees the bias alone, so that the capacitive drain current cancels, and so does the coupling of each bias step into the drain through the extracted resistors' slow nodes. Each bias is averaged over eight whole periods after two to settle, and a parabola fitted to the seven points about the greatest gives the top. steps_off is the distance, in steps, from the gate voltage that the cell's own replica makes at the bias law's current to that top. In every bench with the drain held, the load's input runs into a resistor to ground that sets about its bias current, because with the input tied off the nets inside the load's stacks float and the extracted cell's operating point needed every convergence aid of ngspice. The load's current is then read from the supply and the resistor, and added back to the drain source's current.
+detbias sweeps the detector's gate in steps of 5 mV with its drain held at 0.6 V and finds the peak of d2Id/dVg2. It then searches seven gate biases, one step apart about that peak, for the largest rectified current of a 20 mV carrier at 1 GHz with 100 points a period. Two copies of the cell see the carrier at +A and -A and a third sees the bias alone, so that the capacitive drain current cancels, and so does the coupling of each bias step into the drain through the extracted resistors' slow nodes. Each bias is averaged over eight whole periods after two to settle, and a parabola fitted to the seven points about the greatest gives the top. The copies' differences are taken inside ngspice and printed with twelve digits, because at ff_hot the top is so flat that the rectified current changes by only 1 pA over the seven biases, and a measure's seven printed digits left it in steps of 0.1 pA. With seven digits a CI run once found no top at ff_hot. steps_off is the distance, in steps, from the gate voltage that the cell's own replica makes at the bias law's current to that top. In every bench with the drain held, the load's input runs into a resistor to ground that sets about its bias current, because with the input tied off the nets inside the load's stacks float and the extracted cell's operating point needed every convergence aid of ngspice. The load's current is then read from the supply and the resistor, and added back to the drain source's current.
 
 carrier measures the rectified current of the cell at its own bias, through the 10 pF coupling capacitor, at the short-form carrier of 2 MHz with 20 points a period and at 1 GHz, both with the default model and with the drain held. With the real load it reads the carrier ripple at vd. nqs compares the RF model with the default one at 1 GHz, with the gate driven at the replica's voltage.
 
-Sign-off extracts the cell with wire resistance (parasitics = "rc"). ``bin/burlix report-signoff`` writes the table below from the bench logs of the sign-off run. The table and design/wurx/detector_measured.tcl are from the sign-off run of release 0.2 made before the search was cut from nine biases and ten periods to seven and eight, to keep CI within its time. The shortened search on the same extracted netlist (``bin/burlix detbias CORNER --netlist``) gave steps_off of 0.08, 0.08, 0.25, 0.15 and 0.14 at tt, ss_cold, ff_hot, sf and fs, and the same steps within 0.1 %.
+Sign-off extracts the cell with wire resistance (parasitics = "rc"). ``bin/burlix report-signoff`` writes the table below from the bench logs of the sign-off run, here a run of ``signoff run signoff/wurx.toml --only drc,lvs,pex,spec`` on the cell with the larger replica and the bypass.
 
 .. include:: tables/detector_signoff.rst
 
@@ -132,13 +138,13 @@ The chain sees the cell's own output noise and offset, not the detector's. Two b
      - Limit
    * - detector_noise
      - detnoise.noise_uv at tt, sf and fs
-     - at most 215 uV rms
+     - at most 211 uV rms
    * - detector_noise_ss_cold
      - detnoise.noise_uv at ss_cold
-     - at most 255 uV rms
+     - at most 248 uV rms
    * - detector_noise_ff_hot
      - detnoise.noise_uv at ff_hot
-     - at most 190 uV rms
+     - at most 189 uV rms
    * - detector_step_over_noise
      - detnoise.step_over_noise at every corner
      - printed
@@ -152,7 +158,7 @@ Sign-off's 40 samples of the imbalance on the extracted cell at tt give the figu
 
 .. include:: tables/detector_imbalance.rst
 
-On the schematic at tt the cell gives 172 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 9.8. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the replica's three (60, 44 and 44 uV), the load's two (43 and 45 uV), the feed (40 uV) and RT (17 uV). The imbalance over 40 seeds is 12.5 nA sigma.
+On the schematic at tt (``bin/burlix detnoise tt``) the cell gives 160 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 10.5. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the feed (51 uV), the load's two segments (43 and 45 uV), the replica's two (41 and 30 uV) and RT (17 uV). MBYP, open, adds nothing. The imbalance over 40 seeds on the schematic is 9.6 nA sigma (``bin/burlix size``).
 
 tests/detnoise.test holds each figure against a second calculation. The devices' shares add up in power to the run's total within 0.5 %, and the written density integrates to ngspice's own total within 2 %. The diode input's share at vd equals its own short-circuit noise current, from a .noise of the diode stack alone, times the mirror ratio and the transresistance within 10 % (88.3 against 89.2 uV). The imbalance sigma equals the sum in power of each device's terms from the kit's coefficients (delvto of 3.9 mV·um for sg13_lv_nmos and 2.2 mV·um for sg13_lv_pmos, factuo and the width's spread) within 25 % (12.5 against 13.3 nA), and the load mirror's own current mismatch from those coefficients is 0.19 % (1 sigma).
 
@@ -161,12 +167,13 @@ Layout
 
 layout/wurx_detector.tcl draws the cell in Magic with the kit's device generators, from the same sizes, and layout/extblock.py adds the EXTBlock layer that Magic leaves out of its GDS. ``make layouts`` writes build/layout/wurx_detector.gds, which is never committed.
 
-The cell measures 76.5 x 55.3 um, 4,230 um2 in sign-off. Its floorplan is as follows.
+The cell measures 76.5 x 57.0 um, 4,361 um2 in sign-off. Its floorplan is as follows.
 
 * Both resistors share one rppd array of 77 straight segments in one guard ring, joined in series by metal1. The first 25 segments form RFEED and the next 50 form RT, and a dummy at each end is tied to vss.
 * The two units of CBYP sit in a row over the array and CREP above them, over the channel and the transistors. Their bottom plates on Metal5 are joined and tied to vss, and shield the resistors from the top plates. The top plates' via stacks and the bottom plates' tie sit in a free column on the right.
-* MDET and MREP are five fingers of one row inside one p+ ring, with the diffusions in the order vss, vd, vss, mrep_2, mrep_1 and irep. MDET is the two fingers on the left, and the replica's three segments follow on the shared source, with their inner diffusions left unwired as the stack's inner nets.
+* MDET and MREP are two rows of five fingers inside one p+ ring. Each row holds one finger of MDET and two fingers of each replica segment, with the diffusions in the order vss, mrep_1, irep, mrep_1, vss and vd, and one vertical wire per column joins the rows. A fifth track joins the mrep_1 diffusions.
+* MBYP sits in a small ring of its own right of the detector rows, strapped to the detector's ring, with its drain and source on the rf and irep tracks and its gate on the acq pin.
 * MLD and MLOAD are one PMOS block of four rows of six fingers in one n-well. Every row holds the diffusions iload, mld_1, vdd, mload_1, vd, mload_1 and vdd, so that each column carries one net and one riser joins it. The n-well reaches over the load's tracks to the top of the cell, because a strip of bare substrate there made a vss path of about 518 kOhm in the extraction with wire resistance, and the huge parallel resistors that it left after reduction stalled the transient solver.
-* Four metal1 tracks (vref, irep, rf and vd) run between the array and the transistors. The ports vss, rf, vref and irep are on the left edge, and vdd, iload and vd on the right.
+* Five metal1 tracks (vref, irep, rf, vd and mrep_1) run between the array and the transistors. The ports vss, rf, vref and irep are on the left edge, and vdd, iload, vd and acq on the right.
 
-Sign-off passes DRC, LVS and extraction on the cell. Its extraction with wire resistance holds 463 wire resistors and 458.6 fF of wiring. The planted faults bias_net_open (the replica's gates left off the irep track) and cut_spacing (a Via1 cut 0.1 um from another) fail LVS and DRC.
+Sign-off passes DRC, LVS and extraction on the cell. Its extraction with wire resistance holds 734 wire resistors and 546.6 fF of wiring. The planted faults bias_net_open (the replica's gates left off the irep track) and cut_spacing (a Via1 cut 0.1 um from another) fail LVS and DRC.

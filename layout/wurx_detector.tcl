@@ -5,7 +5,7 @@ source [file join $root design wurx detector.tcl]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
-set ports {vdd vss rf vref irep iload vd}
+set ports {vdd vss rf vref irep iload vd acq}
 
 proc say {message} {
     puts "wurx_detector: $message"
@@ -269,11 +269,32 @@ proc build {} {
     set cbyp [device CBYP]
     set crep [device CREP]
 
-    lassign [row [list MDET [dict get $sizes fingers] MREP [dict get $sizes replica_fingers]]] \
+    # Split the detector and replica into equal rows, each with its share of both
+    set detector_fingers [dict get $sizes fingers]
+    set replica_fingers [dict get $sizes replica_fingers]
+    set nmos_rows [gcd $detector_fingers $replica_fingers]
+    lassign [row [list MDET [expr {$detector_fingers / $nmos_rows}] MREP [expr {$replica_fingers / $nmos_rows}]]] \
         nmos_nets nmos_gates nmos_size nmos_joins
     set nf [llength $nmos_gates]
+
+    # Turn the row round when it starts on the detector's drain
+    if {[lindex $nmos_nets 0] ne "vss"} {
+        set nmos_nets [lreverse $nmos_nets]
+        set nmos_gates [lreverse $nmos_gates]
+        set joins {}
+        foreach join $nmos_joins {
+            lappend joins [expr {$nf - $join}]
+        }
+        set nmos_joins $joins
+    }
     if {[dict get $nmos_size kind] ne "nmos" || [lindex $nmos_nets 0] ne "vss"} {
         error "the detector row must be nmos and start on vss"
+    }
+
+    # Read the bypass switch
+    set switch [stack MBYP]
+    if {[dict get $switch kind] ne "nmos" || [dict get $switch fingers] != 1 || [llength [dict get $switch nets]] != 2} {
+        error "the bypass switch must be a single nmos finger"
     }
 
     # Split the load mirror into equal rows, each with its share of every stack
@@ -357,12 +378,12 @@ proc build {} {
     }
     set channel_top [expr {$track([lindex $channel end]) + $half_track + 0.28}]
 
-    # Place the detector and replica in one row
-    say "placing detector and replica ($nf fingers of [dict get $nmos_size w]/[dict get $nmos_size l] um)"
+    # Place the detector and replica rows in one ring
+    say "placing detector and replica ($nmos_rows x $nf fingers of [dict get $nmos_size w]/[dict get $nmos_size l] um)"
     # Shorten the gate contacts to 90 % so that the narrow drain and source
     # pads can be filled up to the metal1 minimum area (M1.d).
     magic::gencell sg13g2::sg13_lv_nmos nmos w [dict get $nmos_size w] l [dict get $nmos_size l] nf $nf \
-        guard 1 viagate 0 polycov 90
+        m $nmos_rows guard 1 viagate 0 polycov 90
     lassign [ring nmos] x1 y1
     shift nmos [expr {$rx1 - $x1}] [expr {$channel_top - $y1}]
     lassign [ring nmos] nx1 ny1 nx2 ny2
@@ -440,28 +461,37 @@ proc build {} {
         lappend taps $start $segment_x($first) $finish $segment_x($last)
     }
 
-    # Route the detector row
-    # An inner net of a stack that has a single diffusion needs no wire, but
-    # its metal2 pad is stretched to the minimum area (M2.d).
-    lassign [spot nmos D0] nmos_x0 nmos_y
-    set nmos_pitch [expr {[lindex [spot nmos S1] 0] - $nmos_x0}]
+    # Route the detector rows
+    # Every column joins its rows with one riser. An inner net of a stack
+    # that has a single diffusion needs no wire, but its metal2 is stretched
+    # to the minimum area (M2.d).
+    set top_row [expr {$nmos_rows - 1}]
+    lassign [spot nmos [pin D 0 0 $nmos_rows]] nmos_x0
+    set nmos_pitch [expr {[lindex [spot nmos [pin S 1 0 $nmos_rows]] 0] - $nmos_x0}]
+    for {set row 0} {$row < $nmos_rows} {incr row} {
+        set nmos_y($row) [lindex [spot nmos [pin D 0 $row $nmos_rows]] 1]
+    }
     for {set region 0} {$region <= $nf} {incr region} {
         set net [lindex $nmos_nets $region]
         set x [expr {$nmos_x0 + $region * $nmos_pitch}]
-        rect m1 [expr {$x - 0.15}] [expr {$nmos_y - 0.16}] [expr {$x + 0.15}] [expr {$nmos_y + 0.16}]
+        for {set row 0} {$row < $nmos_rows} {incr row} {
+            rect m1 [expr {$x - 0.15}] [expr {$nmos_y($row) - 0.16}] [expr {$x + 0.15}] [expr {$nmos_y($row) + 0.16}]
+        }
         if {$net eq "vss"} {
-            ring_tap $x [expr {$nmos_y + 0.145}] $ny1 below
+            ring_tap $x [expr {$nmos_y($top_row) + 0.145}] $ny1 below
         } elseif {[info exists track($net)]} {
-            drop $x [expr {$nmos_y + 0.145}] $net
+            drop $x [expr {$nmos_y($top_row) + 0.145}] $net
         } else {
-            riser $x [expr {$nmos_y - 0.33}] [expr {$nmos_y + 0.33}]
+            riser $x [expr {$nmos_y(0) - 0.33}] [expr {$nmos_y($top_row) + 0.33}]
         }
     }
     for {set finger 0} {$finger < $nf} {incr finger} {
         set net [lindex $nmos_gates $finger]
-        lassign [spot nmos G$finger] x y
-        set y [expr {2 * $nmos_y - $y}]
-        via1 $x $y
+        for {set row 0} {$row < $nmos_rows} {incr row} {
+            lassign [spot nmos [pin G $finger $row $nmos_rows]] x y
+            set y [expr {2 * $nmos_y($row) - $y}]
+            via1 $x $y
+        }
         drop $x [expr {$y + 0.15}] $net
     }
 
@@ -519,6 +549,68 @@ proc build {} {
         error "the capacitor via stacks run past the right edge of the cell"
     }
 
+    # Place the bypass switch right of the detector rows, clear of the risers
+    # Its vias are drawn here, because the kit's gate vias sit too close to
+    # the drain and source on metal2 (M2.b). The gate gets one on its upper
+    # contact only, so that the drain and source drop straight past the lower.
+    lassign [dict get $switch nets] drain source
+    set gate [dict get $switch gate]
+    foreach net [list $drain $source] {
+        if {![info exists track($net)]} {
+            error "the bypass switch's $net has no track in the channel"
+        }
+    }
+    if {$gate ni $ports} {
+        error "the bypass switch's gate $gate is no port of the cell"
+    }
+    say "placing bypass switch ([dict get $switch w]/[dict get $switch l] um)"
+    magic::gencell sg13g2::sg13_lv_nmos switch w [dict get $switch w] l [dict get $switch l] nf 1 guard 1 \
+        viagate 0 viasrc 0 viadrn 0
+    lassign [ring switch] x1 y1
+    shift switch [expr {$nx2 + 0.56 - $x1}] [expr {$channel_top - $y1}]
+    lassign [spot switch D] drain_x
+    lassign [spot switch S] source_x
+    set middle [expr {($drain_x + $source_x) / 2.0}]
+    set half_width [expr {($source_x - $drain_x) / 2.0 + 0.11}]
+    lassign [ring switch] sx1 sy1 sx2 sy2
+    set wire_y [expr {$sy2 + 0.38}]
+    set low [expr {min($track($drain), $track($source)) - 0.15}]
+    set x [clear_x $middle $low [expr {$wire_y + 0.15}] $half_width]
+    shift switch [expr {ceil(($x - $middle) * 100) / 100.0}] 0
+    lassign [ring switch] sx1 sy1 sx2 sy2
+    if {$sx2 + 0.28 > $cell_x2} {
+        error "the bypass switch runs past the right edge of the cell"
+    }
+    if {$wire_y + $half_track + 0.08 > $py1} {
+        error "the bypass switch leaves no room for its gate wire under the load mirror"
+    }
+
+    # Tie the switch ring to the detector ring
+    set y [expr {($sy1 + $sy2) / 2.0}]
+    rect m1 [expr {$nx2 - 0.26}] [expr {$y - 0.15}] [expr {$sx1 + 0.26}] [expr {$y + 0.15}]
+
+    # Drop the drain and source to their tracks
+    # Their vias sit at the foot of the contacts to keep metal2 clear of the
+    # gate's via (M2.b).
+    lassign [spot switch D] drain_x switch_y
+    lassign [spot switch S] source_x
+    set y [expr {$switch_y - 0.075}]
+    foreach {x net} [list $drain_x $drain $source_x $source] {
+        via1 $x $y
+        drop $x [expr {$y + 0.15}] $net
+    }
+
+    # Run the gate over the ring and out to the right edge
+    # Both gate contacts are widened to the metal1 minimum area (M1.d).
+    lassign [spot switch G] gate_x gate_y
+    foreach y [list $gate_y [expr {2 * $switch_y - $gate_y}]] {
+        rect m1 [expr {$gate_x - 0.215}] [expr {$y - 0.105}] [expr {$gate_x + 0.215}] [expr {$y + 0.105}]
+    }
+    via1 $gate_x $gate_y
+    riser $gate_x $gate_y [expr {$wire_y + 0.15}]
+    via1 $gate_x $wire_y
+    rect m1 [expr {$gate_x - 0.15}] [expr {$wire_y - $half_track}] $cell_x2 [expr {$wire_y + $half_track}]
+
     # Tie the bottom plate to the right edge of the array ring
     set x [expr {$rx2 - 0.21}]
     set y [expr {($cy1 + $cy2) / 2.0}]
@@ -570,6 +662,7 @@ proc build {} {
         label_port $net [expr {$cell_x2 - 0.4}] [expr {$track($key) - $half_track}] \
             $cell_x2 [expr {$track($key) + $half_track}]
     }
+    label_port $gate [expr {$cell_x2 - 0.4}] [expr {$wire_y - $half_track}] $cell_x2 [expr {$wire_y + $half_track}]
 
     # Check the drawn cell
     say "running magic drc"

@@ -117,6 +117,30 @@ test load-project {the project datasheet has four parameters at the five corners
     list [dict keys [dict get $sheet parameters]] [::burlix::datasheet::corners $sheet]
 } -result {{detector_current load_current gate_bias drain_voltage} {tt ss_cold ff_hot sf fs}}
 
+test load-bias {the bias datasheet has nine parameters at the five corners} -body {
+    set bias [::burlix::datasheet::load cace/wurx_bias.yaml]
+    list [dict keys [dict get $bias parameters]] [::burlix::datasheet::corners $bias]
+} -result {{replica_current load_current threshold_current amp1_current amp2_current comparator_current canceller_current supply_current acquisition} {tt ss_cold ff_hot sf fs}}
+
+test load-bias-variables {every variable of the bias datasheet is a result of its bench} -body {
+    set bias [::burlix::datasheet::load cace/wurx_bias.yaml]
+    set results [::burlix::datasheet::figures $design wurx_bias_op]
+    set templates [::burlix::datasheet::templates $bias]
+    set unknown {}
+    dict for {template variables} $templates {
+        foreach variable $variables {
+            if {![dict exists $results $variable]} { lappend unknown $variable }
+        }
+    }
+    puts "tests: the bias datasheet reads [llength [dict get $templates wurx_bias_op.sch]] results of wurx_bias_op"
+    list [dict keys $templates] $unknown
+} -result {wurx_bias_op.sch {}}
+
+test load-bias-pins {the bias datasheet's pins are the ports of wurx_bias} -body {
+    set bias [::burlix::datasheet::load cace/wurx_bias.yaml]
+    expr {[lsort [dict keys [dict get $bias pins]]] eq [lsort [dict keys [dict get $design cells wurx_bias ports]]]}
+} -result 1
+
 test load-small {the small datasheet loads} -body {
     dict keys [dict get [::burlix::datasheet::load [small_sheet small]] parameters]
 } -result detector_current
@@ -252,6 +276,10 @@ test results-unknown-parameter {asking for a parameter the datasheet lacks fails
 test plain-runs {the plain path runs the datasheet's bench at every corner} -body {
     ::burlix::datasheet::plain_runs cace/wurx_detector.yaml
 } -result {wurx_detector_op tt wurx_detector_op ss_cold wurx_detector_op ff_hot wurx_detector_op sf wurx_detector_op fs}
+
+test plain-runs-bias {the plain path runs the bias bench at every corner} -body {
+    ::burlix::datasheet::plain_runs cace/wurx_bias.yaml
+} -result {wurx_bias_op tt wurx_bias_op ss_cold wurx_bias_op ff_hot wurx_bias_op sf wurx_bias_op fs}
 
 # Run CACE
 test cace-not-installed {a missing CACE stops the run} -setup {

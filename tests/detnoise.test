@@ -196,7 +196,7 @@ test imbalance-pelgrom {sigma over 40 seeds matches the kit's coefficients withi
     set load [expr {[dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]
     set lines [list "vsupply vdd 0 1.2" "vreference vref 0 [dict get $sizes vref]" "vdrain vd 0 [dict get $sizes vref]" \
         "ireplica 0 irep [dict get $law replica]" "iload iload 0 $load" \
-        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
+        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
         .control op "let gdet = @n.x1.xmdet.nsg13_lv_nmos\[gm\]" "echo gdet = \$&gdet" \
         "let gload = @n.x1.xmload1.nsg13_lv_pmos\[gm\]" "echo gload = \$&gload" .endc]
     set deck [::burlix::ngspice::deck "imbalance hand" $header [list $netlist [join $lines \n]]]
@@ -239,7 +239,7 @@ test mirror-mismatch {the load mirror's current mismatch from the kit's coeffici
     set load [expr {[dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]
     set lines [list "vsupply vdd 0 1.2" "vreference vref 0 [dict get $sizes vref]" "vdrain vd 0 [dict get $sizes vref]" \
         "ireplica 0 irep [dict get $law replica]" "iload iload 0 $load" \
-        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
+        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
         .control op "let gload = @n.x1.xmload1.nsg13_lv_pmos\[gm\]" "echo gload = \$&gload" \
         "let iload = @n.x1.xmload1.nsg13_lv_pmos\[ids\]" "echo iload = \$&iload" .endc]
     set deck [::burlix::ngspice::deck "mirror mismatch" $header [list $netlist [join $lines \n]]]
@@ -257,22 +257,28 @@ test mirror-mismatch {the load mirror's current mismatch from the kit's coeffici
 } -result 1
 
 # Judge the cell study's variants
-set settings [dict create budget_ua 1.2 gate_um2 300]
-foreach {name current area offset fits} {
-    inside       1.199 299 4.9   1
-    current-over 1.201 299 4.9   0
-    area-over    1.199 301 4.9   0
-    vd-high      1.199 299 5.01  0
-    vd-low       1.199 299 -5.01 0
+set settings [dict create budget_ua 1.8 gate_um2 300 acquisition_us 75]
+foreach {name current area offset acquisition fits} {
+    inside           1.799 299 4.9   74.9 1
+    current-over     1.801 299 4.9   74.9 0
+    area-over        1.799 301 4.9   74.9 0
+    vd-high          1.799 299 5.01  74.9 0
+    vd-low           1.799 299 -5.01 74.9 0
+    acquisition-over 1.799 299 4.9   75.1 0
 } {
     test cell-fits-$name "a variant $name the budgets is judged so" -body [list \
-        ::wurx::detector::cell_fits [dict create current_ua $current gate_um2 $area vd_offset_mv $offset] $settings] \
+        ::wurx::detector::cell_fits [dict create current_ua $current gate_um2 $area vd_offset_mv $offset \
+            acquisition_us $acquisition] $settings] \
         -result $fits
 }
 
 test cell-fits-garbled {a variant with a garbled figure is refused} -body {
-    ::wurx::detector::cell_fits {current_ua x gate_um2 1 vd_offset_mv 0} $settings
+    ::wurx::detector::cell_fits {current_ua x gate_um2 1 vd_offset_mv 0 acquisition_us 1} $settings
 } -returnCodes error -match glob -result {*current_ua is 'x'*}
+
+test cell-fits-no-acquisition {a variant without its gate settling time is refused} -body {
+    ::wurx::detector::cell_fits {current_ua 1 gate_um2 1 vd_offset_mv 0} $settings
+} -returnCodes error -match glob -result {*acquisition_us*}
 
 foreach {name rows chosen} {
     better-last  {{name a fits 1 step_over_noise 8} {name b fits 1 step_over_noise 9}} b

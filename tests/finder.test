@@ -70,6 +70,22 @@ test finder-fit {a least-squares parabola finds the top of a noisy curve within 
     near [dict get [::burlix::peak::fit_peak $xs $ys 3] x] 0.4662 0.0005
 } -result 1
 
+# Fit a window cut short by the end of the points
+#
+# The greatest sample lies next to the end, so the window holds three points
+# on one side and one on the other. An earlier solver got the curvature's
+# sign wrong for such windows and called a clean top a valley.
+foreach {name top} {
+    last  0.4725
+    first 0.4505
+} {
+    test finder-fit-near-$name "a parabola whose top lies near the $name of seven points is fitted exactly" -body [list \
+        apply {{top} {
+            lassign [samples 0.445 0.475 7 [list expr "1.85 - 2000 * (\$x - $top) ** 2"]] xs ys
+            format %.5f [dict get [::burlix::peak::fit_peak $xs $ys 3] x]
+        }} $top] -result [format %.5f $top]
+}
+
 test finder-fit-valley {points that bend upwards hold no top} -body {
     ::burlix::peak::fit_peak {0 1 2 3 4 5 6} {5 4 3.5 6 3.5 4 5} 3
 } -returnCodes error -match glob -result {*bend upwards*}

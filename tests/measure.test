@@ -155,7 +155,7 @@ test ripple-hand {the ripple at vd is 2 gm A / (2 pi f C) within 10 %} -body {
     set lines [list "vsupply vdd 0 1.2" "vreference vref 0 [dict get $sizes vref]" "vsource source 0 0" \
         "ccouple source rf 10p" "ireplica 0 irep [dict get $law replica]" \
         "iload iload 0 [expr {[dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]" \
-        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
+        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
         .control op "let gm = @n.x1.xmdet.nsg13_lv_nmos\[gm\]" "echo gm = \$&gm" .endc]
     set deck [::burlix::ngspice::deck "ripple hand" $header [list $netlist [join $lines \n]]]
     set gm [dict get [::burlix::ngspice::run $runs/ripple-gm $deck {gm}] gm]

@@ -41,13 +41,15 @@ namespace eval ::wurx::detector {
         cap_l 26 \
         caps 2 \
         replica_caps 1 \
+        bypass_w 0.5 \
+        bypass_l 0.13 \
         vref 0.6]]
 
     variable kinds {
         finger_w length l length fingers count replica_fingers count replica_stack count
         load_finger_w length load_l length load_stack count diode_fingers count load_fingers count
         resistor_w length segment_l length rt_segments count feed_segments count
-        cap_w length cap_l length caps count replica_caps count vref volts
+        cap_w length cap_l length caps count replica_caps count bypass_w length bypass_l length vref volts
     }
 
     # Give the detector 1.2 / 1.625 uA, because the cell's 1.2 uA budget also
@@ -63,12 +65,18 @@ namespace eval ::wurx::detector {
 #
 # Start each variant from the cell of release 0.1 and change only the keys it
 # names. Hold the cell's transistors to 300 um² of gate, its share of the
-# receiver's 5,000 um² for transistors and wiring.
+# receiver's 5,000 um² for transistors and wiring. Ask for ten gate time
+# constants within 75 us at tt with the feed bypassed, so that ff_hot, where
+# the replica's gm/ID is lowest, still leaves the start-up timer room below
+# 150 us. That needs a replica of about half the detector's current, so the
+# cell's budget is 1.8 uA rather than the 1.2 uA of release 0.1.
 namespace eval ::wurx::detector {
+    variable acquisition_coupling 20p
     variable cell_study [dict create \
         corner tt \
-        budget_ua 1.2 \
+        budget_ua 1.8 \
         gate_um2 300 \
+        acquisition_us 75 \
         base {replica_fingers 1 replica_stack 1 load_finger_w 0.5 load_stack 1 diode_fingers 1 load_fingers 8} \
         variants {
             {built {}}
@@ -82,6 +90,9 @@ namespace eval ::wurx::detector {
             {replica_long_3 {diode_fingers 4 load_finger_w 1.0 load_stack 2 replica_stack 3}}
             {replica_area_4 {diode_fingers 4 load_finger_w 1.0 load_stack 2 replica_fingers 2 replica_stack 2}}
             {replica_long_3_area_9 {diode_fingers 4 load_finger_w 1.5 load_stack 3 replica_stack 3}}
+            {replica_three_quarter {diode_fingers 4 load_finger_w 1.0 load_stack 2 replica_fingers 3 replica_stack 2}}
+            {replica_full {diode_fingers 4 load_finger_w 1.0 load_stack 2 replica_fingers 2 replica_stack 1}}
+            {replica_full_area_2 {diode_fingers 4 load_finger_w 1.0 load_stack 2 replica_fingers 4 replica_stack 2}}
         } \
         couplings {2p 5p 10p 20p} \
         feeds {25 50 100}]
@@ -114,16 +125,19 @@ proc ::wurx::detector::stack {name kind drain gate source body w l fingers count
 
 # Build the cell
 #
-# Add CREP to hold the replica's node still against the carrier that comes
+# Close MBYP while the start-up timer runs, so that the gate settles through
+# the replica alone and not through the feed as well. Add CREP to hold the replica's node still against the carrier that comes
 # back through the feed, because the replica's own rectification otherwise
 # lowered the gate's bias at 2 MHz.
 proc ::wurx::detector::cell {sizes} {
     dict with sizes {}
-    set ports {vdd inout vss inout rf in vref in irep in iload in vd out}
+    set ports {vdd inout vss inout rf in vref in irep in iload in vd out acq in}
     set devices [list \
         [list MDET nmos {d vd g rf s vss b vss} \
             [list w [expr {$finger_w * $fingers}] l $l ng $fingers]] \
         {*}[stack MREP nmos irep irep vss vss $finger_w $l $replica_fingers $replica_stack] \
+        [list MBYP nmos {d rf g acq s irep b vss} \
+            [list w $bypass_w l $bypass_l ng 1]] \
         [list RFEED rppd {p irep m rf} \
             [list w $resistor_w l [expr {$segment_l * $feed_segments}] body vss]] \
         {*}[stack MLD pmos iload iload vdd vdd $load_finger_w $load_l $diode_fingers $load_stack] \
@@ -151,7 +165,7 @@ proc ::wurx::detector::op_bench {sizes} {
         {IREP isource {p 0 m irep} {value "{irep}"}}
         {ILOAD isource {p iload m 0} {value "{iload}"}}
     }
-    set pins {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}
+    set pins {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}
     return [dict create cell wurx_detector sources $sources pins $pins \
         params ::wurx::detector::op_params \
         control bench/wurx_detector_op.ctl \
@@ -314,14 +328,46 @@ proc ::wurx::detector::gate_area {sizes} {
     return $area
 }
 
+# Find ten gate time constants with the feed bypassed
+#
+# Take the replica's conductance at its bias and the capacitance at the gate
+# with the largest coupling capacitor that the datasheet allows, because the
+# start-up timer must hold acquisition for ten of these within 150 us.
+proc ::wurx::detector::acquisition_time {corner sizes law folder} {
+    variable acquisition_coupling
+    dict with sizes {}
+    set vgs [dict get $law vgs]
+    set lines [list "vg g 0 $vgs"]
+    set from g
+    for {set k 1} {$k <= $replica_stack} {incr k} {
+        set to [expr {$k == $replica_stack ? 0 : "n$k"}]
+        lappend lines "XM$k $from g $to 0 sg13_lv_nmos w=[expr {$finger_w * $replica_fingers}]u l=${l}u ng=$replica_fingers m=1"
+        set from $to
+    }
+    lappend lines "vc c 0 dc 0 ac 1" "XC c 0 cap_cmim w=${cap_w}u l=${cap_l}u m=$replica_caps" \
+        ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control "dc vg [expr {$vgs - 1e-3}] [expr {$vgs + 1e-3}] 1e-3" \
+        "let conductance = (i(vg)\[0\] - i(vg)\[2\]) / 2e-3" "echo conductance = \$&conductance" \
+        "ac lin 1 1e3 1e3" "let capacitance = mag(i(vc)) / (2 * pi * 1e3)" "echo capacitance = \$&capacitance" .endc
+    set deck [::burlix::ngspice::deck "replica conductance" [::burlix::kit::header $corner] [list [join $lines \n]]]
+    set found [::burlix::ngspice::run $folder $deck {conductance capacitance}]
+    set conductance [::burlix::measure::finite "the replica's conductance" [dict get $found conductance]]
+    if {$conductance <= 0} {
+        error "burlix: the replica's conductance at its bias is not positive ($conductance S)"
+    }
+    set capacitance [expr {[string map {p e-12} $acquisition_coupling] + [dict get $found capacitance]}]
+    return [expr {10 * $capacitance / $conductance}]
+}
+
 # Measure one variant of the cell
 proc ::wurx::detector::study_variant {corner sizes folder {coupling ""}} {
     set law [dict get [bias_law $sizes [list $corner] $folder/law] [dict get $corner name]]
     set netlist [variant_netlist $sizes $folder/netlist]
     set figures [detnoise [::burlix::kit::header $corner] $netlist $sizes $law $folder/bench $coupling]
     set current [expr {[dict get $law detector] * (1 + 1 / [load_ratio $sizes]) + [dict get $law replica]}]
+    set acquisition [acquisition_time $corner $sizes $law $folder/acquisition]
     return [dict merge $figures [dict create current_ua [expr {1e6 * $current}] \
-        gate_um2 [gate_area $sizes] vd_offset_mv [expr {1e3 * ([dict get $figures vd_v] - [dict get $sizes vref])}]]]
+        gate_um2 [gate_area $sizes] vd_offset_mv [expr {1e3 * ([dict get $figures vd_v] - [dict get $sizes vref])}] \
+        acquisition_us [expr {1e6 * $acquisition}]]]
 }
 
 # Study the cell around the detector
@@ -344,12 +390,13 @@ proc ::wurx::detector::cell_study_rows {corner sizes settings folder} {
 
 # Judge a variant against the budgets
 proc ::wurx::detector::cell_fits {figures settings} {
-    foreach key {current_ua gate_um2 vd_offset_mv} {
+    foreach key {current_ua gate_um2 vd_offset_mv acquisition_us} {
         ::burlix::measure::finite "the variant's $key" [dict get $figures $key]
     }
     return [expr {[dict get $figures current_ua] <= [dict get $settings budget_ua]
         && [dict get $figures gate_um2] <= [dict get $settings gate_um2]
-        && abs([dict get $figures vd_offset_mv]) < 5}]
+        && abs([dict get $figures vd_offset_mv]) < 5
+        && [dict get $figures acquisition_us] <= [dict get $settings acquisition_us]}]
 }
 
 # Choose the best fitting variant
@@ -504,7 +551,7 @@ proc ::wurx::detector::write_cell_study {path rows best coupling_rows sampled} {
     set lines [list ".. Generated by bin/burlix study. Run make study and make save-study to renew it." "" \
         ".. list-table::" "   :header-rows: 1" "" "   * - Variant" "     - Mirror" "     - Load stack" \
         "     - Replica" "     - Cell current" "     - Gate area" "     - Step at vd" \
-        "     - Noise, 10 Hz to 20 kHz" "     - Step over noise" "     - Fits"]
+        "     - Noise, 10 Hz to 20 kHz" "     - Step over noise" "     - Ten gate time constants" "     - Fits"]
     foreach row $rows {
         set sizes [dict get $row sizes]
         set mark [expr {[dict get $row name] eq [dict get $best name] ? " (chosen)" : ""}]
@@ -517,6 +564,7 @@ proc ::wurx::detector::write_cell_study {path rows best coupling_rows sampled} {
             [format "     - %.2f mV" [dict get $row step_mv]] \
             [format "     - %.0f uV rms" [dict get $row noise_uv]] \
             [format "     - %.1f" [dict get $row step_over_noise]] \
+            [format "     - %.0f us" [dict get $row acquisition_us]] \
             "     - [expr {[dict get $row fits] ? "yes" : "no"}]"
     }
     lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - Feed" "     - Coupling at rf" \
@@ -624,7 +672,7 @@ proc ::wurx::detector::load_sink {bias} {
 proc ::wurx::detector::cell_sweep {header netlist bias folder} {
     variable drain
     variable step
-    set nets {vdd vdd vss 0 rf rf vref vd irep irep iload iload vd vd}
+    set nets {vdd vdd vss 0 rf rf vref vd irep irep iload iload vd vd acq 0}
     set replica [dict get $bias replica]
     set sink [load_sink $bias]
     set lines [list "vsupply vdd 0 {vdd}" "vdrain vd 0 $drain" "vgate rf 0 dc 0.45" \
@@ -643,7 +691,7 @@ proc ::wurx::detector::cell_bias {header netlist sizes bias folder} {
     variable drain
     set replica [dict get $bias replica]
     set load [dict get $bias load]
-    set nets {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}
+    set nets {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}
     set lines [list "vsupply vdd 0 {vdd}" "vreference vref 0 $drain" "vsource source 0 0" \
         "ccouple source rf 10p" "ireplica 0 irep $replica" "iload iload 0 $load" \
         [instance x1 $netlist $nets] ".options reltol=1e-7 abstol=1e-13 vntol=1e-9" .control op \
@@ -653,6 +701,11 @@ proc ::wurx::detector::cell_bias {header netlist sizes bias folder} {
 }
 
 # Search a staircase of gate biases
+#
+# Take each copy's difference from the copy without carrier inside ngspice
+# and print it with twelve digits, because a measure prints seven, which
+# left the rectified current in steps of 0.1 pA against a top at ff_hot that
+# changes by 1 pA over the search.
 #
 # Subtract a third copy without carrier rather than the DC sweep, because
 # each bias step drives the slow nodes of the extracted resistors, whose
@@ -691,9 +744,9 @@ proc ::wurx::detector::cell_search {header netlist bias biases frequency points 
         lappend lines "vdrain$side vd$side 0 $drain" "ireplica$side 0 irep$side $replica" \
             "vsupply$side vdd$side 0 {vdd}" "rload$side iload$side 0 $sink" \
             [instance x$side $netlist [list vdd vdd$side vss 0 rf rf$side vref vd$side irep irep$side \
-                iload iload$side vd vd$side]]
+                iload iload$side vd vd$side acq 0]]
     }
-    lappend lines ".options reltol=1e-5 abstol=1e-12 vntol=1e-9" .control \
+    lappend lines ".options reltol=1e-5 abstol=1e-12 vntol=1e-9" .control "set numdgt=12" \
         "tran $tstep $finish 0 $tstep"
 
     # Average each copy per bias
@@ -706,8 +759,9 @@ proc ::wurx::detector::cell_search {header netlist bias biases frequency points 
             lappend names $name$k
         }
         lappend lines "meas tran supply$k avg i(vsupplyz) from=$from to=$to" \
-            "meas tran sink$k avg v(iloadz) from=$from to=$to"
-        lappend names supply$k sink$k
+            "meas tran sink$k avg v(iloadz) from=$from to=$to" \
+            "let rise$k = plus$k - still$k" "let fall$k = minus$k - still$k" "print rise$k fall$k"
+        lappend names supply$k sink$k rise$k fall$k
     }
     lappend lines .endc
     set deck [::burlix::ngspice::deck "detector search" $header [list $netlist [join $lines \n]]]
@@ -715,8 +769,7 @@ proc ::wurx::detector::cell_search {header netlist bias biases frequency points 
     set steps {}
     set currents {}
     for {set k 0} {$k < [llength $biases]} {incr k} {
-        lappend steps [::burlix::measure::rectified [dict get $figures plus$k] \
-            [dict get $figures minus$k] [dict get $figures still$k]]
+        lappend steps [::burlix::measure::rectified [dict get $figures rise$k] [dict get $figures fall$k] 0]
         lappend currents [expr {-[dict get $figures still$k] - [dict get $figures supply$k]
             - [dict get $figures sink$k] / $sink}]
     }
@@ -782,7 +835,7 @@ proc ::wurx::detector::cell_rectified {header netlist bias frequency points sett
             "ireplica$side 0 irep$side [dict get $bias replica]" \
             "vsupply$side vdd$side 0 {vdd}" "rload$side iload$side 0 $sink" \
             [instance x$side $netlist [list vdd vdd$side vss 0 rf rf$side vref vd$side irep irep$side \
-                iload iload$side vd vd$side]]
+                iload iload$side vd vd$side acq 0]]
     }
     lappend lines ".options reltol=1e-5 abstol=1e-12 vntol=1e-9 klu" .control \
         "tran $tstep $finish 0 $tstep" \
@@ -815,7 +868,7 @@ proc ::wurx::detector::cell_ripple {header netlist sizes bias frequency points f
     set lines [list "vsupply vdd 0 {vdd}" "vcarrier source 0 sin(0 $amplitude $frequency)" \
         "ccouple source rf 10p" "vreference vref 0 [dict get $sizes vref]" \
         "ireplica 0 irep [dict get $bias replica]" "iload iload 0 $load" \
-        [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
+        [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
         ".options reltol=1e-5 abstol=1e-12 vntol=1e-9 klu" .control \
         "tran $tstep $finish 0 $tstep" \
         "meas tran top max v(vd) from=$from to=$finish" \
@@ -881,7 +934,7 @@ proc ::wurx::detector::cell_noise {header netlist sizes bias folder {band {10 20
     set lines [list "vsupply vdd 0 {vdd}" "vreference vref 0 [dict get $sizes vref]" \
         "vsource source 0 0 ac 1" "ccouple source rf $coupling" \
         "ireplica 0 irep [dict get $bias replica]" "iload iload 0 $load" "iprobe 0 vd 0" \
-        [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
+        [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
         ".options reltol=1e-6 abstol=1e-14 vntol=1e-9" .control op "echo vdrain = \$&v(vd)" \
         "tf v(vd) iprobe" "echo transresistance = \$&transfer_function" \
         "noise v(vd) vsource dec 50 $low $high 1" "echo noise_rms = \$&onoise_total" \
@@ -1001,7 +1054,7 @@ proc ::wurx::detector::cell_imbalance {header netlist sizes bias folder} {
     set lines [list "vsupply vdd 0 {vdd}" "vreference vref 0 [dict get $sizes vref]" \
         "vdrain vd 0 [dict get $sizes vref]" \
         "ireplica 0 irep [dict get $bias replica]" "iload iload 0 $load" \
-        [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd}] \
+        [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
         ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control op \
         "let imbalance = i(vdrain)" "echo imbalance = \$&imbalance" "echo vgate = \$&v(rf)" .endc]
     set deck [::burlix::ngspice::deck "detector imbalance" $header [list $netlist [join $lines \n]]]

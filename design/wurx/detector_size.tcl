@@ -8,8 +8,8 @@ namespace eval ::wurx::detector {
         finger_w 0.27
         l 10
         fingers 2
-        replica_fingers 1
-        replica_stack 3
+        replica_fingers 4
+        replica_stack 2
         load_finger_w 1.0
         load_stack 2
         diode_fingers 4

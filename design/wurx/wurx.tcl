@@ -5,13 +5,14 @@ namespace eval ::wurx {
 }
 
 source [file join [file dirname [info script]] detector.tcl]
+source [file join [file dirname [info script]] bias.tcl]
 source [file join [file dirname [info script]] budget.tcl]
 source [file join [file dirname [info script]] size.tcl]
 
 # Collect the checked sizes
 namespace eval ::wurx {
-    variable sizes [dict create detector $detector::sizes]
-    variable kinds [dict create detector $detector::kinds]
+    variable sizes [dict create detector $detector::sizes bias $bias::sizes]
+    variable kinds [dict create detector $detector::kinds bias $bias::kinds]
 
     # Declare the receiver's commands
     variable commands {
@@ -23,15 +24,29 @@ namespace eval ::wurx {
         nqs     {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench nqs}}
         detnoise {spec {CORNER? --netlist FILE} run {::wurx::detector::run_cell_bench detnoise}}
         imbalance {spec {CORNER? --netlist FILE} run ::wurx::detector::run_imbalance}
+        biascur {spec {CORNER? --netlist FILE} run {::wurx::bias::run_bench currents}}
+        biasstart {spec {CORNER? --netlist FILE} run {::wurx::bias::run_bench startup}}
+        biasline {spec {CORNER? --netlist FILE} run {::wurx::bias::run_bench line}}
+        biasmismatch {spec {CORNER? --netlist FILE} run ::wurx::bias::run_mismatch}
         report  {spec {--folder FOLDER} run ::wurx::detector::run_report}
-        report-signoff {spec {--folder FOLDER --signoff FOLDER} run ::wurx::detector::run_report_signoff}
+        report-signoff {spec {--folder FOLDER --signoff FOLDER} run ::wurx::run_report_signoff}
     }
 }
 
 proc ::wurx::cells {} {
-    return [dict create wurx_detector [detector::cell $detector::sizes]]
+    return [dict create wurx_detector [detector::cell $detector::sizes] wurx_bias [bias::cell $bias::sizes]]
 }
 
 proc ::wurx::benches {} {
-    return [dict create wurx_detector_op [detector::op_bench $detector::sizes]]
+    return [dict create wurx_detector_op [detector::op_bench $detector::sizes] wurx_bias_op [bias::op_bench $bias::sizes]]
+}
+
+# Write every sign-off table
+proc ::wurx::run_report_signoff {design options} {
+    detector::run_report_signoff $design $options
+    set folder [dict get $options folder]
+    if {$folder eq ""} { set folder build/doc }
+    set runs [dict get $options signoff]
+    if {$runs eq ""} { set runs build/signoff/wurx }
+    bias::report_signoff $runs $folder
 }

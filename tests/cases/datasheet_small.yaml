@@ -27,6 +27,8 @@ pins:
     direction: input
   vd:
     direction: output
+  acq:
+    direction: input
 
 default_conditions:
   corner:

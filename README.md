@@ -2,7 +2,7 @@
 
 Burlix is a gm/ID sizing tool written in Tcl for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). It sizes a block from the design choices you give it, writes the block's xschem schematics, symbols and testbenches, draws its layout with Magic, and runs its benches in ngspice.
 
-Its first design is `wurx`, the baseband of a microwatt wake-up receiver. A square-law NMOS detector biased at the peak of d2Id/dVg2 rectifies the carrier, a gain chain with a current-mode offset canceller amplifies the envelope, and a comparator with hysteresis turns it into bits. So far the detector cell, `wurx_detector`, is built, and sign-off judges it at the cell level (doc/wurx_detector.rst), with its size from the detector study (doc/detector_study.rst). The chain budget (doc/budget.rst) sizes the gain chain's gain, bandwidth and loop from the detector's measured figures. The receiver as a whole is not signed off.
+Its first design is `wurx`, the baseband of a microwatt wake-up receiver. A square-law NMOS detector biased at the peak of d2Id/dVg2 rectifies the carrier, a gain chain with a current-mode offset canceller amplifies the envelope, and a comparator with hysteresis turns it into bits. So far the detector cell, `wurx_detector`, and the bias cell, `wurx_bias`, are built, and sign-off judges each at the cell level (doc/wurx_detector.rst, doc/wurx_bias.rst), with the detector's size from the detector study (doc/detector_study.rst). The chain budget (doc/budget.rst) sizes the gain chain's gain, bandwidth and loop from the detector's measured figures, and the bias cell from the budget. The receiver as a whole is not signed off.
 
 ## Use
 
@@ -15,9 +15,9 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 | `make tables` | sweeps both devices at every corner into build/tables, one ngspice process per core |
 | `make study` | runs the detector study and the cell study at tt into build/study |
 | `make save-study` | copies the studies' choice, tables and plot over the committed ones |
-| `make size` | sizes the chain from the detector's measured figures, writes design/wurx/chain_size.tcl and the budget table build/doc/budget.rst |
+| `make size` | sizes the chain from the detector's measured figures and then the bias cell, writes design/wurx/chain_size.tcl, design/wurx/bias_size.tcl and the tables build/doc/budget.rst and build/doc/bias_size.rst |
 | `make cace-install` | installs CACE into a venv under build/ |
-| `make datasheet` | runs the detector's CACE datasheet at every corner (see cace/README.md) |
+| `make datasheet` | runs the detector's and the bias cell's CACE datasheets at every corner (see cace/README.md) |
 | `make report` | writes the document tables of the plain path into build/doc |
 | `make save-docs` | copies those tables, and the sign-off tables and figures of the last sign-off run, into doc/tables and design/wurx, then sizes the chain again |
 | `make plots` | draws the tt table plots into doc/plots (needs gnuplot) |
@@ -27,17 +27,17 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 
 The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first. The own tests end with a line of the form `N passed, N failed`, and `tclsh tests/all.tcl NAME ...` runs only the named suites.
 
-The time below is from a clean clone held to two cores of one machine with `taskset`, starting from an empty build/, so it includes the CACE install and the device tables. The times of `make` and `make test` were not measured again for this release.
+The time below is from a clean clone held to two cores of one machine with `taskset`, starting from an empty build/, so it includes the CACE install and the device tables. It is from the release before the bias cell, which adds about 20 minutes (doc/ci_budget.rst). The times of `make` and `make test` were not measured again.
 
 | Command | Two cores |
 |---|---|
 | `bash .ci/run` (which calls `make check`) | 1,815 s |
 
-`bin/burlix` is the command-line entry, and `bin/burlix` alone lists every command with its arguments. A command refuses an unknown option or an extra argument. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix detbias ff_hot`, `bin/burlix carrier ff_hot`, `bin/burlix nqs`, `bin/burlix detnoise` and `bin/burlix imbalance` run the detector's bias proof, carrier bench, model comparison, noise bench and 40-seed mismatch bench on the schematic, or on another netlist with `--netlist FILE`, at tt where no corner is given. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst). Every number you give must be a plain decimal number.
+`bin/burlix` is the command-line entry, and `bin/burlix` alone lists every command with its arguments. A command refuses an unknown option or an extra argument. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix detbias ff_hot`, `bin/burlix carrier ff_hot`, `bin/burlix nqs`, `bin/burlix detnoise` and `bin/burlix imbalance` run the detector's bias proof, carrier bench, model comparison, noise bench and 40-seed mismatch bench on the schematic, or on another netlist with `--netlist FILE`, at tt where no corner is given. `bin/burlix biascur`, `bin/burlix biasstart` and `bin/burlix biasmismatch` do the same for the bias cell's currents, start-up and mismatch benches. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst). Every number you give must be a plain decimal number.
 
 ## Design flow
 
-burlix/ is the tool, which serves any design: the kit, the ngspice runner, the device tables and their lookups, the d2Id/dVg2 peak finder, shared measurements, the xschem writer and the CACE runner. design/wurx/ is the receiver. design/wurx/wurx.tcl ties its cells to the specification, and each cell has a file of its own with its sizes, its cell builder and its benches, so far design/wurx/detector.tcl. design/wurx/detector_size.tcl holds the detector studies' choice of finger, load mirror and replica, and `make views` derives the detector's bias at every corner into build/design/detector_bias.tcl. design/wurx/budget.tcl holds the sensitivity budget and design/wurx/size.tcl the chain sizing, which reads the detector's sign-off figures from design/wurx/detector_measured.tcl and writes design/wurx/chain_size.tcl.
+burlix/ is the tool, which serves any design: the kit, the ngspice runner, the device tables and their lookups, the d2Id/dVg2 peak finder, shared measurements, the xschem writer and the CACE runner. design/wurx/ is the receiver. design/wurx/wurx.tcl ties its cells to the specification, and each cell has a file of its own with its sizes, its cell builder and its benches, so far design/wurx/detector.tcl and design/wurx/bias.tcl. design/wurx/detector_size.tcl holds the detector studies' choice of finger, load mirror and replica, and `make views` derives the detector's bias at every corner into build/design/detector_bias.tcl. design/wurx/budget.tcl holds the sensitivity budget and design/wurx/size.tcl the chain sizing, which reads the detector's sign-off figures from design/wurx/detector_measured.tcl and writes design/wurx/chain_size.tcl, and then sizes the bias cell into design/wurx/bias_size.tcl.
 
 Burlix checks every size of the design before it writes anything, and refuses a missing, zero, negative or non-numeric size by its name. An error in a design file names the file and, where Tcl gives it, the line.
 
@@ -45,11 +45,11 @@ Burlix checks every size of the design before it writes anything, and refuses a 
 
 xschem netlists every schematic in batch through its Tcl interface. A bench runs on the plain path: Burlix writes a deck from the kit's corner sections, the testbench netlist and the bench's control script in bench/, and runs it in a folder of its own under build/runs with the kit's .spiceinit beside it.
 
-Sign-off runs the detector's own benches through `bin/burlix detbias`, `bin/burlix carrier`, `bin/burlix nqs`, `bin/burlix detnoise` and `bin/burlix imbalance`, which read the corner, the model header and the extracted netlist from sign-off's variables. Under sign-off the imbalance bench runs one mismatch sample at a time.
+Sign-off runs the detector's own benches through `bin/burlix detbias`, `bin/burlix carrier`, `bin/burlix nqs`, `bin/burlix detnoise` and `bin/burlix imbalance`, and the bias cell's through `bin/burlix biascur`, `bin/burlix biasstart` and `bin/burlix biasmismatch`, which read the corner, the model header and the extracted netlist from sign-off's variables. Under sign-off the imbalance and bias mismatch benches run one mismatch sample at a time.
 
-The leaf-cell layouts are drawn by the Magic Tcl scripts in layout/ with the kit's device generators. Magic leaves the EXTBlock layer (111/0) out of its GDS, so layout/extblock.py adds it over every rppd body before sign-off reads the file.
+The leaf-cell layouts are drawn by the Magic Tcl scripts in layout/ with the kit's device generators. Magic leaves the EXTBlock layer (111/0) out of its GDS, so layout/extblock.py adds it over every rppd body of the cells that hold resistors before sign-off reads the file.
 
-The document tables of figures in doc/tables are generated. `bin/burlix report` writes the bias law and the operating point from plain-path runs, and sign-off holds them equal to a fresh run. `bin/burlix report-signoff` writes the detector's sign-off figures from the bench logs of the last `signoff run`, and design/wurx/detector_measured.tcl for the chain sizing. The sizing refuses that file once the cell's netlist has changed, so after a change of the detector you run sign-off and `make save-docs` again.
+The document tables of figures in doc/tables are generated. `bin/burlix report` writes the bias law and the operating point from plain-path runs, and sign-off holds them equal to a fresh run. `bin/burlix report-signoff` writes the detector's and the bias cell's sign-off figures from the bench logs of the last `signoff run`, and design/wurx/detector_measured.tcl for the chain sizing. The sizing refuses that file once the cell's netlist has changed, so after a change of the detector you run sign-off and `make save-docs` again.
 
 ## Sign-off
 

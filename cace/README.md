@@ -1,6 +1,13 @@
-# wurx_detector datasheet
+# wurx datasheets
 
-wurx_detector.yaml is the CACE datasheet of the detector cell. It runs the detector's operating-point testbench on the schematic at the five corners of signoff/wurx.limits.toml with a 1.2 V supply, and judges the detector current, the load current, the gate bias and the drain voltage. It holds electrical parameters only, because DRC, LVS and area belong to sign-off.
+Each cell of the receiver has a CACE datasheet that runs its operating-point testbench on the schematic at the five corners of signoff/wurx.limits.toml with a 1.2 V supply.
+
+| Datasheet | Cell | Testbench | What is judged |
+|---|---|---|---|
+| wurx_detector.yaml | wurx_detector | wurx_detector_op | detector current, load current, gate bias and drain voltage |
+| wurx_bias.yaml | wurx_bias | wurx_bias_op | output currents against their targets, the cell's own supply current and the acquisition output |
+
+The datasheets hold electrical parameters only, because DRC, LVS and area belong to sign-off.
 
 ## Use
 
@@ -9,10 +16,10 @@ CACE 2.13.0 is installed into a venv of its own under build/, so it never mixes 
 | Command | What it does |
 |---|---|
 | `make cace-install` | installs CACE into build/venv, or prints the end of the pip log and fails |
-| `make datasheet` | builds the netlists and runs `bin/burlix datasheet` |
-| `bin/burlix datasheet FILE` | runs CACE on another datasheet of the design |
+| `make datasheet` | builds the netlists and runs `bin/burlix datasheet` on both datasheets |
+| `bin/burlix datasheet FILE` | runs CACE on one datasheet (wurx_detector.yaml when no file is given) |
 
-The run writes its testbench to build/cace/templates and its results to build/cace/runs, with CACE's own log in build/cace/runs/cace.log. It ends with one line for each judged result and a last line that the cell passes its datasheet.
+The run writes its testbench to build/cace/templates and its results to build/cace/runs (build/cace/bias_runs for the bias cell), with CACE's own log in cace.log in that folder. A run deletes its results folder first, so the two datasheets must keep separate ones. It ends with one line for each judged result and a last line that the cell passes its datasheet.
 
 | Exit status | Meaning |
 |---|---|
@@ -20,7 +27,9 @@ The run writes its testbench to build/cace/templates and its results to build/ca
 | 1 | CACE failed, a parameter is outside its limits, or a result is missing or unreadable |
 | 3 | CACE is not installed, so the datasheet's bench ran on the plain path at every corner and nothing was judged |
 
-## Parameters
+`make datasheet` runs the bias datasheet even when the detector's fails. It fails when either datasheet exits with 1, and otherwise when either exits with 3.
+
+## Detector parameters
 
 The checked results are ratios and offsets, not currents and voltages, so the limits stay valid when the detector study re-sizes the cell. The runner takes the finger ratio and the load ratio from design/wurx/detector.tcl. The currents and voltages themselves are reported with their typical value.
 
@@ -30,6 +39,24 @@ The checked results are ratios and offsets, not currents and voltages, so the li
 | load_current | iload_error, the MLOAD current over the MLD current times the load ratio, less one | -3 % to 3 % | The load carries the detector's DC current, so that no DC current flows in RT at balance. |
 | gate_bias | vgate_offset, the gate voltage less the replica's | -2 mV to 2 mV | The feed carries no DC current. An offset moves the detector current by gm/ID times the offset, which is about 1.4 % at 2 mV with gm/ID near 7 /V at tt. |
 | drain_voltage | vd_offset, the drain voltage less vref | typical 0 mV | The drain sits within about 1 mV of vref (from -0.1 to +1.0 mV in doc/tables/wurx_detector_op.rst), and the canceller trims it away, so no bound is set. |
+
+## Bias parameters
+
+The testbench holds every output port at a typical node voltage (the replica's port at its gate voltage at tt), so that each output is read alone. Every output is mirrored from one reference, so the outputs follow it over process and temperature, and each error is taken against its target current in design/wurx/bias_size.tcl. That file is written by `make size`, so the limits stay valid when the cell is re-sized.
+
+| Parameter | Result | Limits |
+|---|---|---|
+| replica_current | irep | typical |
+| load_current | iload | typical |
+| threshold_current | ith_error, ith over its target, less one | -20 % to 20 % |
+| amp1_current | iamp1_error, iamp1 over its target, less one | -20 % to 20 % |
+| amp2_current | iamp2_error, iamp2 over its target, less one | -20 % to 20 % |
+| comparator_current | icomp_error, icomp over its target, less one | -20 % to 20 % |
+| canceller_current | icanc_error, icanc over its target, less one | -20 % to 20 % |
+| supply_current | supply, the vdd current less irep plus ith | at most 0.6 uA |
+| acquisition | acq | at most 0.1 V |
+
+The error limits hold the reference's own spread over the corners, which is -12 % to +5 % for the gain stages' outputs, and the systematic error of the smallest outputs, whose single finger is wider than the diode's fingers (about 4 % more for the canceller's 50 nA at the corner of least current). Each error parameter also reports its current with its typical value. The supply limit is the bias cell's share of the chain budget in design/wurx/size.tcl. irep is left out of it because the detector's share holds the replica current, and ith is counted in it. The start-up timer has expired at the operating point, so acq must be low.
 
 ## Testbench
 
