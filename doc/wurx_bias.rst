@@ -146,7 +146,7 @@ Results
 
 .. include:: tables/bias_signoff.rst
 
-The table is from a sign-off run in which the currents were still read from a settling transient, the run at ff_hot and -40 degC stopped in an operating point that was then part of the start-up bench, and no mismatch samples were run. ``bash .ci/run`` prints every row at every point, the 40 mismatch samples included.
+The table is from a sign-off run of a sizing whose output widths differ by up to 2 % from the committed ones, in which the currents were still read from a settling transient, the run at ff_hot and -40 degC stopped in an operating point that was then part of the start-up bench, and no mismatch samples were run. ``bash .ci/run`` prints every row at every point, the 40 mismatch samples included.
 
 tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. It checks the law fit with the worst point first and last, Pelgrom's law for the mirrors by hand, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
 

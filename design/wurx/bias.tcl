@@ -27,6 +27,14 @@ namespace eval ::wurx::bias {
     variable gate_taus 10
     variable timer_side 30
 
+    # Start the timer's sizing from one place
+    #
+    # The trim runs before the timer is sized and reads the currents 200 us
+    # after the ramp, when the mirrors have not quite settled, so a trim from
+    # the last sizing's timer moved the replica by 1.3 % and the sizing did
+    # not give the same file twice.
+    variable timer_start {timer_stack 16 timer_cap_w 29.0 timer_cap_l 29.0}
+
     # Draw the same seeds as sign-off
     variable seeds 40
 
@@ -1027,6 +1035,7 @@ proc ::wurx::bias::size_timer {sizes target corner detector folder} {
 # currents at every point of the budget.
 proc ::wurx::bias::size_cell {design points results plan folder} {
     variable outputs
+    variable timer_start
     variable window_limit
     variable gate_taus
     set base $::wurx::bias::sizes
@@ -1037,7 +1046,7 @@ proc ::wurx::bias::size_cell {design points results plan folder} {
     set laws [law_points $design $::wurx::size::temperatures $folder/law]
     set rows [study_laws $laws $base $folder/study]
     set best [choose_law $rows]
-    set sizes [dict get $best sizes]
+    set sizes [dict merge [dict get $best sizes] $timer_start]
     foreach key {segments} { dict unset sizes $key }
     set cores {}
     set typical ""

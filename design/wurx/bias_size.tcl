@@ -15,13 +15,13 @@ namespace eval ::wurx::bias {
         nmos_stack 5
         feed_w 0.5
         sink_w 2.0
-        irep_w 5.399
-        iload_w 9.734
-        ith_w 1.514
-        iamp1_w 6.728
-        iamp2_w 6.728
-        icomp_w 2.695
-        icanc_w 1.323
+        irep_w 5.405
+        iload_w 9.764
+        ith_w 1.537
+        iamp1_w 6.830
+        iamp2_w 6.830
+        icomp_w 2.736
+        icanc_w 1.343
         timer_stack 16
         timer_cap_w 29.0
         timer_cap_l 29.0
