@@ -379,7 +379,11 @@ proc ::wurx::bias::line_change {nominal moved} {
 # Ramp the supply and record the outputs
 #
 # Stop 30 us after the window's limit, which leaves the feed time to take
-# over the gate once the bypass opens.
+# over the gate once the bypass opens. Give every node 10 fF, because with
+# 1 fF the time step collapsed at rf as the bypass opened on the extracted
+# cell at ss_cold and -40 degC, and looser tolerances or the trapezoidal
+# rule moved the collapse to other corners. The extra capacitance lengthens
+# the window by up to 7 %.
 proc ::wurx::bias::ramp {header netlist detector folder} {
     variable outputs
     variable window_limit
@@ -390,7 +394,7 @@ proc ::wurx::bias::ramp {header netlist detector folder} {
         lappend columns i(vsense_$name)
     }
     lappend columns v(acq) v(rf) v(irep) v(vdd)
-    lappend lines ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-15" .control \
+    lappend lines ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14" .control \
         "tran 0.1u $stop 0 0.5u" "wrdata ramp.txt [join $columns]" "echo ramped = 1" .endc
     set deck [::burlix::ngspice::deck "wurx_bias start-up" $header [list $netlist $detector [join $lines \n]]]
     ::burlix::ngspice::run $folder $deck {ramped}
