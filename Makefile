@@ -40,7 +40,7 @@ netlists: schematics
 layouts: $(LAYOUTS)
 
 # Draw a leaf cell and add the resistor marker Magic leaves out
-build/layout/%.gds: layout/%.tcl $(DESIGN) layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/magic.tcl $(DESIGN) layout/extblock.py
 	@echo "layout: drawing $*"
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.magic.log 2>&1 \

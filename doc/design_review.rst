@@ -61,7 +61,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - Mirrors of gm/ID 8 or less and sub-nanoampere tails can't be sized from tables that end at L = 10 um.
      - medium
      - The tables reach L = 50 um, mirrors are sized by area for 1 % current mismatch, and the canceller tail comes from a current divider.
-     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The detector's load mirror and replica are series stacks of 10 um segments, and mirror-mismatch in tests/detnoise.test holds the load mirror's current mismatch under 1 % (1 sigma) from the kit's coefficients. ``bin/burlix size`` sizes wurx_bias's mirrors by area for 1 % (1 sigma) with the input's gm/ID from the tables, as stacks of 10 um fingers (doc/tables/bias_size.rst), tests/bias.test checks that rule against Pelgrom's law by hand and its refusal of an output too small to meet it, and the bias_mismatch rows print the spread of the outputs over 40 samples on the extracted cell (doc/wurx_bias.rst). The canceller's current divider comes with that cell (burlix:todo:cell_canceller).
+     - The tables reach L = 50 um, and tests/table.test checks that they span 0.13 to 50 um and hold the named lengths (table-lengths). The detector's load mirror and replica are series stacks of 10 um segments, and mirror-mismatch in tests/detnoise.test holds the load mirror's current mismatch under 1 % (1 sigma) from the kit's coefficients. ``bin/burlix size`` sizes wurx_bias's mirrors by area for 1 % (1 sigma) with the input's gm/ID from the tables, as stacks of 10 um fingers (doc/tables/bias_size.rst), tests/bias.test checks that the rule sums the kit's threshold and current-factor terms and that it refuses an output too small to meet it, and the bias_mismatch rows print the spread of the outputs over 40 samples on the extracted cell, which also holds the core's own mismatch (doc/wurx_bias.rst). The canceller's current divider comes with that cell (burlix:todo:cell_canceller).
    * - 11
      - The supply budget left out the current that sets the comparator threshold.
      - medium

@@ -148,7 +148,7 @@ Results
 
 The table is from a sign-off run of a sizing whose output widths differ by up to 2 % from the committed ones, in which the currents were still read from a settling transient, the run at ff_hot and -40 degC stopped in an operating point that was then part of the start-up bench, and no mismatch samples were run. ``bash .ci/run`` prints every row at every point, the 40 mismatch samples included.
 
-tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. It checks the law fit with the worst point first and last, Pelgrom's law for the mirrors by hand, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
+tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. It checks the law fit with the worst point first and last, the mirrors' mismatch as the sum of the kit's threshold and current-factor terms, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
 
 Datasheet
 ---------
@@ -158,4 +158,4 @@ cace/wurx_bias.yaml is the cell's CACE datasheet, and ``make datasheet`` runs it
 Layout
 ------
 
-layout/wurx_bias.tcl draws the cell in Magic with the kit's device generators, and reads every device, size and net from the cell builder, so that it follows a new sizing without edits. The inner nets pg, gs, ga, x, gn, su and tc carry labels, because the start-up bench sets the zero-current state on them in the extracted netlist.
+layout/wurx_bias.tcl draws the cell in Magic with the kit's device generators, and reads every device, size and net from the cell builder, so that it follows a new sizing without edits. It shares layout/magic.tcl, the drawing helpers, with the detector's script. The cell measures 9,042 um² in ``signoff run signoff/wurx.toml --only drc,lvs,pex`` with the committed sizes, most of it the NMOS mirror's stacks of five 10 um segments, which the 1 % rule asks for at the diode's low current density. With the detector's 4,361 um² that leaves less than 6,600 um² of the 20,000 um² limit for the gain chain, the canceller, the comparator and the top cell's wiring, so a denser NMOS mirror comes with the start-up fix. The inner nets pg, gs, ga, x, gn, su and tc carry labels, because the start-up bench sets the zero-current state on them in the extracted netlist.

@@ -5,12 +5,10 @@ source [file join $root design wurx detector.tcl]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
-set ports {vdd vss rf vref irep iload vd acq}
+set cell_name wurx_detector
+source [file join $root layout magic.tcl]
 
-proc say {message} {
-    puts "wurx_detector: $message"
-    flush stdout
-}
+set ports {vdd vss rf vref irep iload vd acq}
 
 proc devices {} {
     return [dict get [::wurx::detector::cell $::wurx::detector::sizes] devices]
@@ -112,23 +110,6 @@ proc count {net nets} {
     return [llength [lsearch -all -exact $nets $net]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# Draw a via1 with its metal1 landing along x (h) or y (v)
-proc via1 {x y {landing h}} {
-    if {$landing eq "h"} {
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    } else {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    }
-    riser $x [expr {$y - 0.15}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc riser {x y1 y2} {
     rect m2 [expr {$x - 0.11}] $y1 [expr {$x + 0.11}] $y2
     lappend ::risers [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
@@ -151,29 +132,9 @@ proc clear_x {x y1 y2 half_width} {
     return $x
 }
 
-proc spot {instance label} {
-    goto $instance/$label
-    lassign [box values] x y
-    return [list $x $y]
-}
-
 # Name a pin of a generated transistor, with its row when there are several
 proc pin {kind index row rows} {
     return [expr {$rows > 1 ? "$kind${index}_$row" : "$kind$index"}]
-}
-
-proc bounds {instance} {
-    select cell $instance
-    set values [box values]
-    select clear
-    return $values
-}
-
-proc shift {instance dx dy} {
-    select cell $instance
-    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
-    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
-    select clear
 }
 
 # Find the tap ring of a guarded instance
@@ -185,14 +146,6 @@ proc ring {instance} {
     return [list [expr {$x1 + 0.28}] [expr {$y1 + 0.28}] [expr {$x2 - 0.28}] [expr {$y2 - 0.28}]]
 }
 
-proc label_port {name x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    label $name c m1
-    select area label
-    port make [expr {[lsearch $::ports $name] + 1}]
-    select clear
-}
-
 # Bring a resistor end up to its track
 proc resistor_end {x y net} {
     global yt track
@@ -201,20 +154,6 @@ proc resistor_end {x y net} {
     riser $x [expr {$y + 0.03 * $outward}] [expr {$track($net) + 0.15}]
     via1 $x [expr {$y + 0.18 * $outward}] v
     via1 $x $track($net)
-}
-
-# Tie a source column to a ring from outside
-proc ring_tap {x y_pad ring_edge side} {
-    if {$side eq "below"} {
-        set via_y [expr {$ring_edge + 0.10}]
-        rect m1 [expr {$x - 0.15}] [expr {$ring_edge - 0.05}] [expr {$x + 0.15}] [expr {$ring_edge + 0.26}]
-        riser $x [expr {$via_y - 0.15}] $y_pad
-    } else {
-        set via_y [expr {$ring_edge - 0.10}]
-        rect m1 [expr {$x - 0.15}] [expr {$ring_edge - 0.26}] [expr {$x + 0.15}] [expr {$ring_edge + 0.05}]
-        riser $x $y_pad [expr {$via_y + 0.15}]
-    }
-    via1 $x $via_y
 }
 
 # Run a riser from a pin to its track, above or below

@@ -11,7 +11,7 @@ proc bias_ramp {args} {
     set settings [dict merge {settle_us {8 8 8 8 8 8 8} final {7e-7 3.5e-7 6e-8 2.5e-7 2.5e-7 1e-7 5e-8}
         window_us 100 reference_us 6 tau_us 5 gate 0.47 stop_us 180 acq_high 1} $args]
     dict with settings {}
-    set names {irep iload ith iamp1 iamp2 icomp icanc acq gate replica supply}
+    set names {irep iload ith iamp1 iamp2 icomp icanc acq gate supply}
     set rows {}
     for {set k 0} {$k <= 1800} {incr k} {
         set time [expr {$k * 0.1e-6}]
@@ -24,7 +24,7 @@ proc bias_ramp {args} {
         set acq [expr {$acq_high && ($window_us eq "" || $time < 1e-6 * $window_us) ? $supply : 0.0}]
         set since [expr {max(0.0, $time - 1e-6 * $reference_us)}]
         set level [expr {$gate * (1 - exp(-$since / (1e-6 * $tau_us)))}]
-        lappend row $time $acq $time $level $time $level $time $supply
+        lappend row $time $acq $time $level $time $supply
         lappend rows $row
         if {$time >= 1e-6 * $stop_us} break
     }
@@ -79,7 +79,7 @@ test bias-gate-unsettled {a gate that is still settling at the window's end is r
 foreach {name text message} {
     missing ""                         {*wrote no*}
     garbled "0 x 0 1 0 2 0 3"          {*has a row of*}
-    short   "0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1" {*too few*}
+    short   "0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1" {*too few*}
 } {
     test bias-ramp-$name "a $name ramp file is refused" -setup {
         set path [file join [tcltest::temporaryDirectory] ramp-$name.txt]
@@ -130,7 +130,7 @@ test bias-steps-garbled {a garbled replica voltage is refused} -body {
 } -returnCodes error -match glob -result {*replica's gate voltage*}
 
 # Check the mirror mismatch
-test bias-mirror-hand {the mirror's mismatch equals Pelgrom's law by hand} -body {
+test bias-mirror-terms {the mirror's mismatch sums the kit's threshold and current-factor terms} -body {
     set sigma [::wurx::bias::mirror_sigma nmos 10 20 40]
     set hand [expr {sqrt((10 * 0.0039) ** 2 + 0.005 ** 2) * sqrt(1 / 20.0 + 1 / 40.0)}]
     expr {abs($sigma / $hand - 1) < 1e-9}

@@ -6,15 +6,7 @@ namespace eval ::wurx::bias {
     # Each output is a current that the block it feeds mirrors or uses as it
     # is. A source comes from the PMOS mirror and flows out of the port, a
     # sink comes from the NMOS mirror and flows into it.
-    variable outputs {
-        irep  {kind source block detector about "replica of the detector's bias law"}
-        iload {kind sink block detector about "load reference of the detector's bias law"}
-        ith   {kind sink block comparator about "threshold current into the threshold resistor"}
-        iamp1 {kind sink block amp about "first gain stage"}
-        iamp2 {kind sink block amp about "second gain stage"}
-        icomp {kind sink block comparator about "comparator"}
-        icanc {kind sink block canceller about "offset canceller"}
-    }
+    variable outputs {irep source iload sink ith sink iamp1 sink iamp2 sink icomp sink icanc sink}
 
     # Set the mirrors' mismatch target
     variable mirror_sigma 0.01
@@ -24,7 +16,6 @@ namespace eval ::wurx::bias {
     # Aim between the longest ten gate time constants, with the feed bypassed
     # and 20 pF at rf, and the 150 us limit.
     variable window_limit 150e-6
-    variable gate_taus 10
     variable timer_side 30
 
     # Start the timer's sizing from one place
@@ -53,9 +44,9 @@ source [file join [file dirname [info script]] bias_size.tcl]
 
 # Size the fixed parts of the cell
 #
-# Draw the pair of the reference's PTAT voltage wide and short, in weak
-# inversion, and the self-cascode of the narrowest fingers, so that it runs in
-# moderate inversion at a few tens of nanoamps.
+# Draw the self-cascode of the narrowest fingers, so that it runs near the
+# detector's inversion level at about a hundred nanoamps. The law study
+# chooses the pair and the self-cascode's lengths.
 namespace eval ::wurx::bias {
     variable sizes [dict merge [dict create \
         cascode_w 0.15 \
@@ -118,8 +109,8 @@ proc ::wurx::bias::cell {sizes} {
     variable outputs
     dict with sizes {}
     set ports {vdd inout vss inout}
-    dict for {name output} $outputs {
-        lappend ports $name [expr {[dict get $output kind] eq "source" ? "out" : "in"}]
+    dict for {name kind} $outputs {
+        lappend ports $name [expr {$kind eq "source" ? "out" : "in"}]
     }
     lappend ports acq out
 
@@ -145,10 +136,10 @@ proc ::wurx::bias::cell {sizes} {
     # Mirror the outputs
     lappend devices {*}[mirror MPN pmos gn pg vdd $sizes $feed_w $pmos_stack] \
         {*}[mirror MND nmos gn gn vss $sizes $sink_w $nmos_stack]
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         set width [dict get $sizes ${name}_w]
         set device M[string toupper $name]
-        if {[dict get $output kind] eq "source"} {
+        if {$kind eq "source"} {
             lappend devices {*}[mirror $device pmos $name pg vdd $sizes $width $pmos_stack]
         } else {
             lappend devices {*}[mirror $device nmos $name gn vss $sizes $width $nmos_stack]
@@ -175,14 +166,7 @@ proc ::wurx::bias::cell {sizes} {
 
 # Instantiate the cell
 proc ::wurx::bias::instance {name netlist nets} {
-    set pins {}
-    foreach port [::wurx::detector::ports $netlist wurx_bias] {
-        if {![dict exists $nets $port]} {
-            error "burlix: no net given for port $port of wurx_bias"
-        }
-        lappend pins [dict get $nets $port]
-    }
-    return "$name [join $pins] wurx_bias"
+    return [::wurx::instance $name $netlist wurx_bias $nets]
 }
 
 # Read a header's temperature
@@ -194,8 +178,14 @@ proc ::wurx::bias::temperature {header} {
 }
 
 # Find the bias law at a corner and temperature
+#
+# Read it from the bias file at the corner's own temperature, which make
+# views writes, and find it again elsewhere.
 proc ::wurx::bias::law_at {design corner_name temp folder} {
     set corner [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] $corner_name]
+    if {$temp == [dict get $corner temp]} {
+        return [::wurx::detector::bias $corner_name]
+    }
     set shifted [::wurx::size::at_temperature $corner $temp]
     return [dict get [::wurx::detector::bias_law $::wurx::detector::sizes [list $shifted] $folder] \
         [dict get $shifted name]]
@@ -215,14 +205,14 @@ proc ::wurx::bias::held {voltage ramp} {
 # Feed the detector cell's schematic from irep, iload and acq, with 20 pF at
 # rf, and hold every other output at a typical node voltage through a
 # source. The bias cell has a supply of its own, so that its current is read
-# apart from the detector's. A zero-volt source in each output reads its current, positive in
-# the direction that the block draws it.
+# apart from the detector's. A zero-volt source in each output reads its
+# current, positive in the direction that the block draws it.
 proc ::wurx::bias::load_lines {netlist detector supply {ramp 0}} {
     variable outputs
     set nets {vdd vdd_bias vss 0 acq acq}
     set lines [list "vsupply vdd 0 $supply" "vsupply_bias vdd_bias 0 $supply" "vreference vref 0 [held 0.6 $ramp]" \
         "vsource source 0 0" "ccouple source rf 20p"]
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         dict set nets $name ${name}_port
         if {$name eq "irep"} {
             lappend lines "vsense_$name ${name}_port $name 0"
@@ -239,7 +229,6 @@ proc ::wurx::bias::load_lines {netlist detector supply {ramp 0}} {
     return $lines
 }
 
-
 # Measure the output currents
 #
 # Settle the cell from a supply ramp with a transient rather than solve an
@@ -247,28 +236,11 @@ proc ::wurx::bias::load_lines {netlist detector supply {ramp 0}} {
 # ss_cold. Give every node 1 fF, without which the time step collapsed at a
 # tail source early in the ramp at tt and -40 degC.
 proc ::wurx::bias::operating_point {header netlist detector supply folder} {
-    variable outputs
     variable settle
     set lines [load_lines $netlist $detector "pwl(0 0 10u $supply)" 1]
     lappend lines ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 method=gear cshunt=1e-15" .control \
         "tran 0.2u $settle 0 1u" "let last = length(time) - 1"
-    set figures {}
-    dict for {name output} $outputs {
-        lappend lines "let current_$name = i(vsense_$name)\[last\]" "echo current_$name = \$&current_$name"
-        lappend figures current_$name
-    }
-    lappend lines "let supply_current = -i(vsupply_bias)\[last\]" "echo supply_current = \$&supply_current" \
-        "let replica_gate = v(irep)\[last\]" "echo replica_gate = \$&replica_gate" .endc
-    lappend figures supply_current replica_gate
-    set deck [::burlix::ngspice::deck "wurx_bias operating point" $header [list $netlist $detector [join $lines \n]]]
-    set found [::burlix::ngspice::run $folder $deck $figures]
-
-    # Name the currents by their ports
-    set result [dict create supply [dict get $found supply_current] vreplica [dict get $found replica_gate]]
-    dict for {name output} $outputs {
-        dict set result $name [dict get $found current_$name]
-    }
-    return $result
+    return [solve_outputs $header $netlist $detector $lines "\[last\]" $folder]
 }
 
 # Solve the output currents near the running state
@@ -276,22 +248,32 @@ proc ::wurx::bias::operating_point {header netlist detector supply folder} {
 # The start-up bench proves that the cell leaves rest, so the operating
 # point begins where it runs. The inner nets are labelled in the layout.
 proc ::wurx::bias::settled_point {header netlist detector folder} {
-    variable outputs
     set lines [load_lines $netlist $detector "{vdd}"]
     lappend lines ".nodeset v(x1.pg)=0.7 v(x1.gs)=0.9 v(x1.ga)=0.3 v(x1.su)=0 v(x1.tc)=1.2 v(x1.gn)=0.4" \
         ".options reltol=1e-6 abstol=1e-14 vntol=1e-9" .control op
+    return [solve_outputs $header $netlist $detector $lines "" $folder]
+}
+
+# Read the output currents
+#
+# Print each current under a name of its own, because the initial transient
+# solution lists the nodes, and a node is named like its port.
+proc ::wurx::bias::solve_outputs {header netlist detector lines index folder} {
+    variable outputs
     set figures {}
-    dict for {name output} $outputs {
-        lappend lines "let current_$name = i(vsense_$name)" "echo current_$name = \$&current_$name"
+    dict for {name kind} $outputs {
+        lappend lines "let current_$name = i(vsense_$name)$index" "echo current_$name = \$&current_$name"
         lappend figures current_$name
     }
-    lappend lines "let supply_current = -i(vsupply_bias)" "echo supply_current = \$&supply_current" \
-        "let replica_gate = v(irep)" "echo replica_gate = \$&replica_gate" .endc
+    lappend lines "let supply_current = -i(vsupply_bias)$index" "echo supply_current = \$&supply_current" \
+        "let replica_gate = v(irep)$index" "echo replica_gate = \$&replica_gate" .endc
     lappend figures supply_current replica_gate
     set deck [::burlix::ngspice::deck "wurx_bias operating point" $header [list $netlist $detector [join $lines \n]]]
     set found [::burlix::ngspice::run $folder $deck $figures]
+
+    # Name the currents by their ports
     set result [dict create supply [dict get $found supply_current] vreplica [dict get $found replica_gate]]
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         dict set result $name [dict get $found current_$name]
     }
     return $result
@@ -310,9 +292,7 @@ proc ::wurx::bias::replica_steps {vreplica law} {
 # nominal at another corner and temperature is the typical one times the
 # law's replica current there. The chain's outputs are the plan's currents.
 proc ::wurx::bias::nominal {name law typical} {
-    variable outputs
     variable targets
-    set block [dict get $outputs $name block]
     if {$name eq "irep"} {
         return [dict get $law replica]
     } elseif {$name eq "iload"} {
@@ -333,10 +313,10 @@ proc ::wurx::bias::currents {design corner header netlist detector folder} {
     variable outputs
     set temp [temperature $header]
     set law [law_at $design $corner $temp $folder/law]
-    set typical [law_at $design tt 27 $folder/law-typical]
+    set typical [::wurx::detector::bias tt]
     set found [settled_point $header $netlist $detector $folder/op]
     set figures [dict create]
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         set current [::burlix::measure::finite "the $name current" [dict get $found $name]]
         dict set figures ${name}_na [expr {1e9 * $current}]
         dict set figures ${name}_error_pct [expr {100 * ($current / [nominal $name $law $typical] - 1)}]
@@ -364,7 +344,7 @@ proc ::wurx::bias::line {design corner header netlist detector folder} {
 proc ::wurx::bias::line_change {nominal moved} {
     variable outputs
     set change 0.0
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         foreach run [list $nominal $moved] {
             if {![dict exists $run $name]} {
                 error "burlix: a supply run gave no $name current"
@@ -390,10 +370,10 @@ proc ::wurx::bias::ramp {header netlist detector folder} {
     set stop [expr {$window_limit + 30e-6}]
     set lines [load_lines $netlist $detector "pwl(0 0 10u {vdd})" 1]
     set columns {}
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         lappend columns i(vsense_$name)
     }
-    lappend columns v(acq) v(rf) v(irep) v(vdd)
+    lappend columns v(acq) v(rf) v(vdd)
     lappend lines ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14" .control \
         "tran 0.1u $stop 0 0.5u" "wrdata ramp.txt [join $columns]" "echo ramped = 1" .endc
     set deck [::burlix::ngspice::deck "wurx_bias start-up" $header [list $netlist $detector [join $lines \n]]]
@@ -404,7 +384,7 @@ proc ::wurx::bias::ramp {header netlist detector folder} {
 # Read the ramp's columns
 proc ::wurx::bias::read_ramp {path} {
     variable outputs
-    set names [concat [dict keys $outputs] acq gate replica supply]
+    set names [concat [dict keys $outputs] acq gate supply]
     set rows [::burlix::ngspice::read_wrdata $path [expr {2 * [llength $names]}]]
     if {[llength $rows] < 10} {
         error "burlix: $path holds [llength $rows] points, too few for a start-up"
@@ -449,28 +429,11 @@ proc ::wurx::bias::window_times {names rows} {
 # run takes to fall from 20 mV to 2 mV within the window, because the first
 # part follows the reference as it starts.
 proc ::wurx::bias::startup_figures {names rows} {
-    set last [lindex $rows end]
-
-    # Find the window's end
-    set acq [expr {2 * [lsearch -exact $names acq] + 1}]
-    set supply [expr {2 * [lsearch -exact $names supply] + 1}]
-    set high 0
-    set window ""
+    lassign [window_times $names $rows] window reference
     set closing ""
     foreach row $rows {
-        set level [expr {0.5 * [lindex $last $supply]}]
-        if {[lindex $row $acq] > $level && [lindex $row 0] > 10e-6} { set high 1 }
-        if {$high && [lindex $row $acq] < $level} {
-            set window [lindex $row 0]
-            break
-        }
+        if {[lindex $row 0] >= $window} break
         set closing $row
-    }
-    if {!$high} {
-        error "burlix: acq was never high once the supply was up, so no acquisition window opened"
-    }
-    if {$window eq ""} {
-        error "burlix: acq was still high when the run ended, so the window did not close"
     }
 
     # Find each output's settling time
@@ -479,30 +442,26 @@ proc ::wurx::bias::startup_figures {names rows} {
     # one, because the edge of acq couples into the outputs for a few
     # nanoseconds, which is no part of the start.
     set started 0.0
-    set reference ""
-    foreach name [lrange $names 0 end-4] {
+    foreach name [lrange $names 0 end-3] {
         set column [expr {2 * [lsearch -exact $names $name] + 1}]
         set final [lindex $closing $column]
         if {abs($final) < 1e-12} {
             error "burlix: the $name current is [format %.3g $final] A when the window ends, so the cell never started"
         }
         set settled ""
-        set half ""
         foreach row $rows {
             if {[lindex $row 0] >= $window} break
             set value [lindex $row $column]
             if {abs($value - $final) > 0.01 * abs($final)} { set settled "" } elseif {$settled eq ""} {
                 set settled [lindex $row 0]
             }
-            if {$half eq "" && abs($value) >= 0.5 * abs($final)} { set half [lindex $row 0] }
         }
         set started [expr {max($started, $settled)}]
-        if {$name eq "irep"} { set reference $half }
     }
 
     # Fit the gate's time constant
     set rf [expr {2 * [lsearch -exact $names gate] + 1}]
-    set target [lindex $last $rf]
+    set target [lindex $rows end $rf]
     set early ""
     set late ""
     foreach row $rows {
@@ -542,15 +501,10 @@ proc ::wurx::bias::mismatch {design corner header netlist detector folder} {
     variable outputs
     set sample [settled_point $header $netlist $detector $folder/sample]
     set figures {}
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         dict set figures ${name}_na [expr {1e9 * [::burlix::measure::finite "the $name sample" [dict get $sample $name]]}]
     }
-    set limits [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] $corner]
-    if {[temperature $header] == [dict get $limits temp]} {
-        set law [::wurx::detector::bias $corner]
-    } else {
-        set law [law_at $design $corner [temperature $header] $folder/law]
-    }
+    set law [law_at $design $corner [temperature $header] $folder/law]
     dict set figures replica_steps [replica_steps [dict get $sample vreplica] $law]
     return $figures
 }
@@ -735,16 +689,10 @@ proc ::wurx::bias::law_point {corner temp folder} {
     set name [dict get $shifted name]
     set law [dict get [::wurx::detector::bias_law $sizes [list $shifted] $folder/law] $name]
     set vgs [dict get $law vgs]
-    set currents {}
-    foreach offset {-1e-3 1e-3} {
-        lappend currents [::burlix::peak::diode_current sg13_lv_nmos [dict get $sizes finger_w] \
-            [dict get $sizes l] [expr {$vgs + $offset}] $shifted $folder/gm-$name \
-            [dict get $sizes replica_stack]]
-    }
-    lassign $currents low high
-    set gm_id [expr {($high - $low) / 2e-3 / sqrt($high * $low)}]
+    set replica [::wurx::detector::replica_conductance $shifted $sizes $vgs $folder/gm-$name]
     return [dict create corner [dict get $corner name] temp $temp limits $shifted \
-        replica [dict get $law replica] load [dict get $law load] vgs $vgs gm_id $gm_id]
+        replica [dict get $law replica] load [dict get $law load] vgs $vgs \
+        gm_id [expr {[dict get $replica conductance] / [dict get $replica current]}]]
 }
 
 # Fit a candidate's scale to the law
@@ -989,12 +937,7 @@ proc ::wurx::bias::threshold_current {results points cores typical} {
 
 # Netlist a trial cell
 proc ::wurx::bias::variant_netlist {sizes folder} {
-    set cell [cell $sizes]
-    file mkdir $folder
-    set schematic [file join $folder wurx_bias.sch]
-    ::burlix::schematic::write_schematic $schematic "wurx_bias sizing trial" \
-        [dict get $cell ports] [dict get $cell devices]
-    return [::burlix::read_text [::burlix::schematic::netlist $schematic $folder {} 1]]
+    return [::wurx::trial_netlist wurx_bias [cell $sizes] "wurx_bias sizing trial" $folder]
 }
 
 # Size the timer's capacitor
@@ -1041,7 +984,6 @@ proc ::wurx::bias::size_cell {design points results plan folder} {
     variable outputs
     variable timer_start
     variable window_limit
-    variable gate_taus
     set base $::wurx::bias::sizes
     set corners [::burlix::kit::corners [dict get $design limits]]
     set typical_corner [::burlix::kit::corner $corners tt]
@@ -1082,8 +1024,8 @@ proc ::wurx::bias::size_cell {design points results plan folder} {
     set sink_w [dict get $sizes sink_w]
     set pmos_outputs {}
     set nmos_outputs {}
-    dict for {name output} $outputs {
-        if {[dict get $output kind] eq "source"} {
+    dict for {name kind} $outputs {
+        if {$kind eq "source"} {
             dict set sizes ${name}_w [format %.3f [expr {$unit * [dict get $targets $name] / $typical}]]
             dict set pmos_outputs $name [dict get $sizes ${name}_w]
         } else {
@@ -1108,7 +1050,7 @@ proc ::wurx::bias::size_cell {design points results plan folder} {
     set detector [::burlix::read_text build/netlist/wurx_detector.spice]
     set trim [operating_point [::burlix::kit::header $typical_corner] \
         [variant_netlist $sizes $folder/trim-netlist] $detector "{vdd}" $folder/trim]
-    dict for {name output} $outputs {
+    dict for {name kind} $outputs {
         set measured [::burlix::measure::finite "the $name current at tt" [dict get $trim $name]]
         dict set sizes ${name}_w [format %.3f [expr {[dict get $sizes ${name}_w] * [dict get $targets $name] / $measured}]]
     }

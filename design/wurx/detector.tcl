@@ -126,9 +126,10 @@ proc ::wurx::detector::stack {name kind drain gate source body w l fingers count
 # Build the cell
 #
 # Close MBYP while the start-up timer runs, so that the gate settles through
-# the replica alone and not through the feed as well. Add CREP to hold the replica's node still against the carrier that comes
-# back through the feed, because the replica's own rectification otherwise
-# lowered the gate's bias at 2 MHz.
+# the replica alone and not through the feed as well. Add CREP to hold the
+# replica's node still against the carrier that comes back through the
+# feed, because the replica's own rectification otherwise lowered the gate's
+# bias at 2 MHz.
 proc ::wurx::detector::cell {sizes} {
     dict with sizes {}
     set ports {vdd inout vss inout rf in vref in irep in iload in vd out acq in}
@@ -308,12 +309,7 @@ proc ::wurx::detector::choose {rows {key ratio} {refusal "no candidate fits the 
 
 # Netlist a variant of the cell
 proc ::wurx::detector::variant_netlist {sizes folder} {
-    set cell [cell $sizes]
-    file mkdir $folder
-    set schematic [file join $folder wurx_detector.sch]
-    ::burlix::schematic::write_schematic $schematic "wurx_detector study variant" \
-        [dict get $cell ports] [dict get $cell devices]
-    return [::burlix::read_text [::burlix::schematic::netlist $schematic $folder {} 1]]
+    return [::wurx::trial_netlist wurx_detector [cell $sizes] "wurx_detector study variant" $folder]
 }
 
 # Sum the transistors' gate area
@@ -328,6 +324,25 @@ proc ::wurx::detector::gate_area {sizes} {
     return $area
 }
 
+# Find the replica's conductance at a gate voltage
+#
+# Take the diode stack's current 1 mV either side, and return it with the
+# current at the middle.
+proc ::wurx::detector::replica_conductance {corner sizes vgs folder} {
+    dict with sizes {}
+    set currents {}
+    foreach offset {-1e-3 1e-3} {
+        lappend currents [expr {$replica_fingers * [::burlix::peak::diode_current sg13_lv_nmos $finger_w $l \
+            [expr {$vgs + $offset}] $corner $folder $replica_stack]}]
+    }
+    lassign $currents low high
+    set conductance [expr {($high - $low) / 2e-3}]
+    if {![::burlix::is_decimal $conductance] || $conductance <= 0} {
+        error "burlix: the replica's conductance at $vgs V is not positive ($conductance S)"
+    }
+    return [dict create current [expr {sqrt($high * $low)}] conductance $conductance]
+}
+
 # Find ten gate time constants with the feed bypassed
 #
 # Take the replica's conductance at its bias and the capacitance at the gate
@@ -336,24 +351,11 @@ proc ::wurx::detector::gate_area {sizes} {
 proc ::wurx::detector::acquisition_time {corner sizes law folder} {
     variable acquisition_coupling
     dict with sizes {}
-    set vgs [dict get $law vgs]
-    set lines [list "vg g 0 $vgs"]
-    set from g
-    for {set k 1} {$k <= $replica_stack} {incr k} {
-        set to [expr {$k == $replica_stack ? 0 : "n$k"}]
-        lappend lines "XM$k $from g $to 0 sg13_lv_nmos w=[expr {$finger_w * $replica_fingers}]u l=${l}u ng=$replica_fingers m=1"
-        set from $to
-    }
-    lappend lines "vc c 0 dc 0 ac 1" "XC c 0 cap_cmim w=${cap_w}u l=${cap_l}u m=$replica_caps" \
-        ".options reltol=1e-7 abstol=1e-14 vntol=1e-9" .control "dc vg [expr {$vgs - 1e-3}] [expr {$vgs + 1e-3}] 1e-3" \
-        "let conductance = (i(vg)\[0\] - i(vg)\[2\]) / 2e-3" "echo conductance = \$&conductance" \
-        "ac lin 1 1e3 1e3" "let capacitance = mag(i(vc)) / (2 * pi * 1e3)" "echo capacitance = \$&capacitance" .endc
-    set deck [::burlix::ngspice::deck "replica conductance" [::burlix::kit::header $corner] [list [join $lines \n]]]
-    set found [::burlix::ngspice::run $folder $deck {conductance capacitance}]
-    set conductance [::burlix::measure::finite "the replica's conductance" [dict get $found conductance]]
-    if {$conductance <= 0} {
-        error "burlix: the replica's conductance at its bias is not positive ($conductance S)"
-    }
+    set conductance [dict get [replica_conductance $corner $sizes [dict get $law vgs] $folder/replica] conductance]
+    set lines [list "vc c 0 dc 0 ac 1" "XC c 0 cap_cmim w=${cap_w}u l=${cap_l}u m=$replica_caps" .control \
+        "ac lin 1 1e3 1e3" "let capacitance = mag(i(vc)) / (2 * pi * 1e3)" "echo capacitance = \$&capacitance" .endc]
+    set deck [::burlix::ngspice::deck "replica capacitor" [::burlix::kit::header $corner] [list [join $lines \n]]]
+    set found [::burlix::ngspice::run $folder/capacitor $deck {capacitance}]
     set capacitance [expr {[string map {p e-12} $acquisition_coupling] + [dict get $found capacitance]}]
     return [expr {10 * $capacitance / $conductance}]
 }
@@ -610,24 +612,9 @@ proc ::wurx::detector::plot_study {table folder} {
     return $png
 }
 
-# Read a cell's subckt ports
-proc ::wurx::detector::ports {netlist cell} {
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $netlist -> ports]} {
-        error "burlix: the netlist has no subcircuit $cell"
-    }
-    return [regexp -inline -all {\S+} [regsub -all {\s+\S+=\S+} $ports {}]]
-}
-
 # Instantiate the cell
 proc ::wurx::detector::instance {name netlist nets} {
-    set pins {}
-    foreach port [ports $netlist wurx_detector] {
-        if {![dict exists $nets $port]} {
-            error "burlix: no net given for port $port of wurx_detector"
-        }
-        lappend pins [dict get $nets $port]
-    }
-    return "$name [join $pins] wurx_detector"
+    return [::wurx::instance $name $netlist wurx_detector $nets]
 }
 
 # Switch the detector to the RF model

@@ -50,3 +50,31 @@ proc ::wurx::run_report_signoff {design options} {
     if {$runs eq ""} { set runs build/signoff/wurx }
     bias::report_signoff $runs $folder
 }
+
+# Read a cell's subckt ports
+proc ::wurx::ports {netlist cell} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $netlist -> ports]} {
+        error "burlix: the netlist has no subcircuit $cell"
+    }
+    return [regexp -inline -all {\S+} [regsub -all {\s+\S+=\S+} $ports {}]]
+}
+
+# Instantiate a cell by its port names
+proc ::wurx::instance {name netlist cell nets} {
+    set pins {}
+    foreach port [ports $netlist $cell] {
+        if {![dict exists $nets $port]} {
+            error "burlix: no net given for port $port of $cell"
+        }
+        lappend pins [dict get $nets $port]
+    }
+    return "$name [join $pins] $cell"
+}
+
+# Netlist a trial of a cell
+proc ::wurx::trial_netlist {name cell title folder} {
+    file mkdir $folder
+    set schematic [file join $folder $name.sch]
+    ::burlix::schematic::write_schematic $schematic $title [dict get $cell ports] [dict get $cell devices]
+    return [::burlix::read_text [::burlix::schematic::netlist $schematic $folder {} 1]]
+}
