@@ -78,7 +78,7 @@ The comparator's threshold is ith through a resistor matched to the detector's t
 Start-up and acquisition
 ------------------------
 
-The core itself starts within about 10 us of the ramp's end. The outputs that the NMOS mirror serves take far longer, so the bias_startup row is not met: on the extracted cell every output settles within 1 % only 58 to 110 us after the ramp begins, against 30 us. The NMOS mirror's stacks are 50 um long, as the 1 % rule asks at the diode's low current density, so their gates hold about 10 pF, and the 69 nA feed from pg charges them slowly. A larger feed would cost supply current beyond the cell's 0.6 uA, so the next step is a start-up path that also charges gn, or a shorter NMOS stack at a higher feed current. The row stays listed in signoff/pending with these figures. The acquisition window still covers the slow start at every corner, because the timer counts from the same ramp.
+The core itself starts within about 10 us of the ramp's end. The outputs that the NMOS mirror serves take far longer, so the bias_startup row is not met: on the extracted cell of the committed sizes every output settles within 1 % only 75 to 105 us after the ramp begins, against 30 us (``bin/burlix biasstart CORNER --netlist`` on sign-off's extracted netlist at every corner and temperature, where the window ends 93 to 140 us after the ramp and covers 12.2 to 18.0 gate time constants). The NMOS mirror's stacks are 50 um long, as the 1 % rule asks at the diode's low current density, so their gates hold about 10 pF, and the 69 nA feed from pg charges them slowly. A larger feed would cost supply current beyond the cell's 0.6 uA, so the next step is a start-up path that also charges gn, or a shorter NMOS stack at a higher feed current. The row stays listed in signoff/pending with these figures. The acquisition window still covers the slow start at every corner, because the timer counts from the same ramp.
 
 The timer's window must cover ten time constants of the detector's gate with the feed bypassed and 20 pF at rf, and end within 150 us. The gate's time constant is that capacitance over the replica's conductance, so the detector cell study now asks for ten time constants within 75 us at tt, which needs a replica of the detector's own current (see doc/detector_study.rst). The sizing aims the window at the geometric mean of the longest ten time constants and 150 us.
 
