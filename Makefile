@@ -15,7 +15,9 @@ CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 VENV := build/venv
 CACE_VERSION := 2.13.0
-CACE_PYTHON ?= python3
+# Name the interpreter, because the python3 that PATH finds first decides
+# whether tkinter, which CACE imports through matplotlib, is there
+CACE_PYTHON ?= /usr/bin/python3
 
 .PHONY: all views schematics netlists layouts tables plots test check save-views clean
 .PHONY: cace-install datasheet study save-study report save-docs size
@@ -58,15 +60,20 @@ build/tables/sg13_lv_pmos_%.tsv: burlix/table.tcl burlix/kit.tcl signoff/wurx.li
 	./bin/burlix characterise sg13_lv_pmos $*
 
 # Install CACE into a venv of its own, and say so plainly when it fails
+#
+# Run cace --version before anything else uses it, because without tkinter
+# the install succeeds and every CACE run dies later on its import.
 cace-install: $(VENV)/bin/cace
 
 $(VENV)/bin/cace:
-	@echo "cace: installing CACE $(CACE_VERSION) into $(VENV)"
+	@echo "cace: installing CACE $(CACE_VERSION) into $(VENV) with $(CACE_PYTHON)"
 	@mkdir -p build
 	@{ $(CACE_PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --disable-pip-version-check cace==$(CACE_VERSION); } \
 		> build/cace-install.log 2>&1 \
 		|| { tail -20 build/cace-install.log; echo "cace: CACE did not install (log in build/cace-install.log)"; rm -rf $(VENV); exit 1; }
-	@echo "cace: installed $$($(VENV)/bin/cace --version)"
+	@$(VENV)/bin/cace --version > build/cace-version.log 2>&1 \
+		|| { tail -5 build/cace-version.log; echo "cace: cace --version failed, so CACE can't run with $(CACE_PYTHON) (Debian's python3-tk gives it tkinter)"; rm -rf $(VENV); exit 1; }
+	@echo "cace: installed $$(cat build/cace-version.log)"
 
 # Run every cell's datasheet, or its bench on the plain path where CACE is missing
 # Go on past a failed sheet, and exit with 1 if any failed, else 3 if any was not judged

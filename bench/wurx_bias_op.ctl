@@ -1,6 +1,7 @@
 * Bias operating point
 * Settle from a supply ramp with a transient past the timer, because from rest gmin and source stepping failed at ss_cold
-.options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-15
+* Give every node 10 fF, as the start-up bench does, because with 1 fF the time step collapsed at ga at sf
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14
 .control
 tran 0.2u 200u 0 1u
 let last = length(time) - 1

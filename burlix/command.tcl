@@ -88,9 +88,17 @@ proc ::burlix::command::cell_bench {design options cell name} {
     set corner [dict get $options corner]
     if {$corner eq ""} { set corner tt }
     set netlist [dict get $options netlist]
-    if {$netlist eq ""} { set netlist build/netlist/$cell.spice }
     set limits [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] $corner]
-    ::burlix::design::fresh $netlist "make views rebuilds the schematic netlist"
+    if {$netlist eq ""} {
+        set netlist build/netlist/$cell.spice
+        ::burlix::design::fresh $netlist "make views rebuilds the schematic netlist"
+    } elseif {[file isdirectory $netlist]} {
+        error "burlix: --netlist $netlist is a folder, not a netlist file"
+    } elseif {![file isfile $netlist]} {
+        error "burlix: --netlist $netlist is missing"
+    } else {
+        ::burlix::design::fresh $netlist "rebuild it from the current design"
+    }
     return [list $corner [::burlix::kit::header $limits] [::burlix::read_text $netlist] \
         build/runs/$name-$corner]
 }

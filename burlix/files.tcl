@@ -33,3 +33,20 @@ proc ::burlix::decimal {name value} {
 proc ::burlix::is_decimal {value} {
     return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
 }
+
+# Fingerprint files and settings
+#
+# Drop the comment lines of a SPICE netlist, because xschem writes the
+# schematic's absolute path into the first one, which differs between clones.
+proc ::burlix::digest {paths {settings ""}} {
+    set text ""
+    foreach path $paths {
+        set body [read_text $path]
+        if {[string match *.spice $path]} {
+            set body [regsub -all -line {^\*.*$} $body {}]
+        }
+        append text "== $path\n$body\n"
+    }
+    append text "== settings\n$settings\n"
+    return [format %08x [zlib crc32 $text]]
+}

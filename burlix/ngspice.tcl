@@ -120,6 +120,15 @@ proc ::burlix::ngspice::figures {text names} {
     return $result
 }
 
+# Read the printed figures of a log, naming the log in every refusal
+proc ::burlix::ngspice::log_figures {path names {hint ""}} {
+    set text [::burlix::read_text $path $hint]
+    if {[catch {figures $text $names} message]} {
+        error "$message (in $path)"
+    }
+    return $message
+}
+
 # Drop every .end and write one last, because xschem ends each netlist with
 # .end, which would stop ngspice in the middle of the deck.
 proc ::burlix::ngspice::deck {title header parts} {

@@ -13,7 +13,7 @@ Running the sizing
 
 You run the sizing with ``make size``, which calls ``bin/burlix size``. It reads the specification's corners, the device tables of ``make tables``, and the detector's figures on the extracted cell in design/wurx/detector_measured.tcl, and it measures the detector cell on the schematic at every corner at -40, 27 and 85 degC. It then searches the chain's knobs for the best worst-case spare and writes design/wurx/chain_size.tcl and the table build/doc/budget.rst, which sign-off holds equal to doc/tables/budget.rst. The run takes about a minute on one core.
 
-design/wurx/detector_measured.tcl is written by ``bin/burlix report-signoff`` from the detbias logs of a sign-off run, and ``make save-docs`` copies it in. It carries a digest of the cell's schematic netlist, and the sizing refuses it once the cell has changed, so after a change of the detector you run sign-off and ``make save-docs`` again.
+design/wurx/detector_measured.tcl is written by ``bin/burlix report-signoff`` from the detbias logs of a sign-off run, and ``make save-docs`` copies it in. It carries the digest that the sign-off benches printed, which covers the cell's schematic netlist, its bias law, its layout scripts and the bench settings. The sizing reads the file as data and refuses it once that digest has changed, so after a change of the detector you run sign-off and ``make save-docs`` again.
 
 The sizing stops with a message that names the cause, and writes nothing into design/, when a table is missing, when a corner has no detbias step or the figures belong to another cell, when the limits file does not read, when no chain in the search brings the step across the threshold within half the time to the sample, or when either inequality fails with k = 1 at any point. In the last case every failing point is named with its corner, its temperature and the inequality.
 

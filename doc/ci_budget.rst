@@ -12,15 +12,20 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      - Time
      - Target of the plan
    * - install
-     - ``apt-get install tcl make patch rsync gnuplot-nox``
+     - ``apt-get install tcl make patch rsync gnuplot-nox python3-venv python3-tk``
      -
      - 5 s
      - 2 min with CACE
    * - CACE install
      - ``make cace-install``
-     - pip into build/venv
-     - 34 to 39 s
+     - pip into a venv of /usr/bin/python3 under build/, then ``cace --version``
+     - 25 to 39 s
      - in the 2 min above
+   * - datasheets
+     - ``make datasheet``
+     - CACE on both cells' operating-point testbenches at five corners, 65 ngspice runs
+     - 58 s on eight cores (4.6 CPU minutes)
+     - 3 min of CPU for 6 cells
    * - schematics, netlists, bias law and the operating point at tt
      - ``make``
      - 2 views, 2 netlists, the layout, 11 ngspice runs
@@ -53,8 +58,8 @@ CI must finish within 60 minutes on a machine with two cores. The table gives th
      -
    * - own tests
      - ``tclsh tests/all.tcl``
-     - 291 tests, more than 50 ngspice runs, three CACE runs and 43 runs of bin/burlix, most of them in copies of the tree
-     - 46 s
+     - 515 tests, more than 200 ngspice runs, three CACE runs, about 50 runs of bin/burlix and five planted bugs, most of them in copies of the tree
+     - 3 min 43 s on one core
      - 3 min of CPU
    * - sign-off DRC, LVS and extraction
      - ``signoff run signoff/wurx.toml``

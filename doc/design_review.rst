@@ -41,7 +41,7 @@ The plan of wurx was read once before any design work, and twelve faults remaine
      - A replica of a quarter of the detector's size left a 4 sigma imbalance of 38 to 100 nA against a VI converter that spans about 48 nA, so the loop saturated.
      - high
      - Burlix computes the 4 sigma imbalance of detector, replica and load from the kit's mismatch coefficients and refuses a sizing whose imbalance exceeds the converter's linear range.
-     - The imbalance bench runs 40 fixed seeds of the kit's mismatch sections on the detector cell, and sign-off holds its sigma under 14.5 nA (detector_imbalance). imbalance-pelgrom in tests/detnoise.test compares the sigma with the kit's coefficients (12.5 nA against 13.3 nA on the schematic). ``bin/burlix size`` refuses a sizing whose 4 sigma trim exceeds the planned 60 nA of the VI converter, and the replica is now two segments of four fingers in series, which carry the detector's own current. The false_wake rows with 40 samples come with the top cell, and stay listed (wurx:spec:false_wake).
+     - The imbalance bench runs 40 fixed seeds of the kit's mismatch sections on the detector cell, and sign-off holds its sigma under 14.5 nA (detector_imbalance). imbalance-pelgrom in tests/detnoise.test compares the sigma over the 40 seeds on the schematic at tt with the sum of the kit's coefficients, within 25 %. Its run in ``tclsh tests/all.tcl detnoise`` printed 9.55 nA simulated against 10.77 nA from the coefficients, and sign-off's 40 samples on the extracted cell give the sigma in doc/tables/detector_imbalance.rst. ``bin/burlix size`` refuses a sizing whose 4 sigma trim exceeds the planned 60 nA of the VI converter, and the replica is now two segments of four fingers in series, which carry the detector's own current. The false_wake rows with 40 samples come with the top cell, and stay listed (wurx:spec:false_wake).
    * - 7
      - The kit's default MOS model is quasi-static, so a comparison of the chain at 1 GHz and at 10 MHz could not fail.
      - medium
@@ -168,3 +168,56 @@ A trial of the detector release with bad input and independent decks found fault
    * - A bench ran on a netlist older than the design that it was built from, and printed figures of the old design.
      - Every bench refuses a netlist or bias file older than any design file, and names it.
      - The stale tests in tests/command.test.
+
+Review of the budget and the bias cell
+--------------------------------------
+
+A review of the budget release and the first bias cell probed the new commands as a new user would and planted bugs in a copy. Findings 25 and 26 of that review concern Burlix itself and are covered here. The review's findings on the chain budget's loop, the bias cell and the power-up timeline (17 to 24 and 27 to 38) come with the issues that rebuild those parts, and their rows stay in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - ``bin/burlix report-signoff`` stamped the digest of whatever schematic netlist was current onto the figures of an older sign-off run, so after a change of finger width the sizing accepted detbias steps of the old cell. It also wrote its tables from 3 of 40 imbalance samples and 2 of the 15 bias points.
+     - Every cell bench prints the digest of its cell (the schematic netlists that it reads, the bias law, the layout scripts and the bench settings) in its own log. The report takes the digest from the logs, refuses logs of one bench that give two digests or a digest other than the cell's files give now, and requires every corner of the detector benches, every corner and temperature of the bias benches and samples 1 to 40 of the imbalance, naming the missing ones. The measured file carries the digest of the logs, and the sizing compares it with the cell's.
+     - tests/report.test: report-complete, report-partial-* (a detbias corner, 3 of 40 and 39 of 40 imbalance samples, 2 of 15 and 14 of 15 bias points), report-mixed and report-mixed-bias (corners that disagree), report-stale and report-changed-cell (logs older than the netlist, the latter a finger width changed in a copy after the run), report-digest-covers-layout and -settings, and the logs without or with two digest lines.
+   * - 26
+     - Five bugs planted in a copy (the least spare taken as the greatest, the noise limit's scale taken as the largest, a pair's offset without its square root of two, the noise bench's step halved, the bias cell's supply without the threshold current) left 140 of 140 tests passing, because no test called the functions that held them.
+     - Hand-figure tests for each figure that the sizing and the benches pick or compute, with unequal values in both orders where a worst, least or greatest is picked. Each bug is kept as a patch in tests/faults, and a test applies it to a copy and runs the tests named for it.
+     - size-worst-*, size-search-*, size-noise-limits-*, size-own-noise-*, size-pair-sigma-*, size-stage-noise and size-cell-points in tests/size.test, detnoise-step in tests/detnoise.test, bias-own-supply-* and bias-supply-second in tests/bias.test, and planted-* in tests/planted.test, which fails if a bug leaves its tests passing.
+
+Repairs after the review of the budget release
+----------------------------------------------
+
+The same review found these faults in Burlix, each with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 32
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - design/wurx/detector_measured.tcl was run as Tcl, so it accepted a step of -3 or 0, kept the last of two entries for one corner, and ran a ``puts`` written into it.
+     - The sizing reads the file line by line as data. It requires a positive step and a steps_off of zero or more, and refuses a second entry for a corner, a corner that the limits do not name and any other line.
+     - size-measured-* in tests/size.test, among them size-measured-runs-nothing, which writes a command that would delete a file and checks that the file is still there.
+   * - On a clean clone whose PATH gave /usr/bin/python3 (3.13, without tkinter), ``make cace-install`` succeeded and every CACE run then died on ``import tkinter``.
+     - CACE's venv is made from /usr/bin/python3, which the Makefile names, .ci/run installs Debian's python3-venv and python3-tk for it, and the install runs ``cace --version``, which imports the Tk backend, and fails when that fails.
+     - ``make cace-install`` in every run of .ci/run, before the datasheets.
+   * - The bias cell's CACE datasheet failed at sf, because its settling transient collapsed at node ga with 1 fF on every node. CI had run only the detector's datasheet, so the failure did not show.
+     - The datasheet's control script gives every node 10 fF, as the start-up bench does, and .ci/run runs ``make datasheet``, which runs both datasheets.
+     - ``make datasheet`` in .ci/run.
+   * - An error from a bench log did not name the log. ``--netlist`` given a folder gave a Tcl error, and a missing netlist given by the user was said to be rebuilt by ``make views``.
+     - The log reader names the log in every refusal. A folder or a missing file given to ``--netlist`` is refused by name.
+     - report-garbled and report-missing-figure in tests/report.test, command-folder-netlist and command-missing-netlist in tests/command.test.
+   * - design/wurx/chain_size.tcl was written by ``make size`` but never compared with a fresh sizing.
+     - Sign-off holds it equal to the file of a fresh ``make size`` (a rebuilt entry).
+     - The rebuilt check of sign-off.
+   * - noise-transresistance in tests/detnoise.test said that the transresistance matched RT within 3 % and checked 10 %. The detector's and the load's output resistance lie in parallel with RT, so the transresistance is about 7 % below it.
+     - The test says what it checks: below RT, and within 10 % of it.
+     - noise-transresistance, and detnoise-step, which takes the resistance at vd from an injected current.

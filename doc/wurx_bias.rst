@@ -138,6 +138,9 @@ Rows
    * - bias_mismatch_replica, bias_mismatch_load
      - sigma of biasmismatch.replica_steps, and sigma over mean of biasmismatch.iload_na, over 40 samples at tt
      - printed, at most one step and 2 % of the mean
+   * - bias_area
+     - wurx_bias.area_um2, the drawn area
+     - at most the cell's 3,500 um² share
 
 Results
 -------
@@ -146,16 +149,16 @@ Results
 
 .. include:: tables/bias_signoff.rst
 
-The table is from a sign-off run of a sizing whose output widths differ by up to 2 % from the committed ones, in which the currents were still read from a settling transient, the run at ff_hot and -40 degC stopped in an operating point that was then part of the start-up bench, and no mismatch samples were run. ``bash .ci/run`` prints every row at every point, the 40 mismatch samples included.
+The table is from the sign-off run of ``bash .ci/run`` on the committed sizes, at every corner and temperature. The report refuses a run that lacks a point or whose logs give another digest of the cell than its files give now (README.md), so the table always comes from one whole run of the cell as it stands.
 
 tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. It checks the law fit with the worst point first and last, the mirrors' mismatch as the sum of the kit's threshold and current-factor terms, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
 
 Datasheet
 ---------
 
-cace/wurx_bias.yaml is the cell's CACE datasheet, and ``make datasheet`` runs it with the detector's at every corner (cace/README.md). Its testbench, bench/wurx_bias_op.sch with bench/wurx_bias_op.ctl, holds each output at a typical node voltage and reads each current, the cell's own supply current and acq after 200 us. tests/datasheet.test runs the same testbench on the plain path at every corner in CI.
+cace/wurx_bias.yaml is the cell's CACE datasheet, and ``make datasheet`` runs it with the detector's at every corner (cace/README.md). Its testbench, bench/wurx_bias_op.sch with bench/wurx_bias_op.ctl, holds each output at a typical node voltage and reads each current, the cell's own supply current and acq after 200 us. The settling transient gives every node 10 fF, because with 1 fF its time step collapsed at ga at sf. tests/datasheet.test checks that the datasheet runs the testbench at every corner, and .ci/run runs the datasheet itself.
 
 Layout
 ------
 
-layout/wurx_bias.tcl draws the cell in Magic with the kit's device generators, and reads every device, size and net from the cell builder, so that it follows a new sizing without edits. It shares layout/magic.tcl, the drawing helpers, with the detector's script. The cell measures 9,042 um² in ``signoff run signoff/wurx.toml --only drc,lvs,pex`` with the committed sizes, most of it the NMOS mirror's stacks of five 10 um segments, which the 1 % rule asks for at the diode's low current density. With the detector's 4,361 um² that leaves less than 6,600 um² of the 20,000 um² limit for the gain chain, the canceller, the comparator and the top cell's wiring, so a denser NMOS mirror comes with the start-up fix. The inner nets pg, gs, ga, x, gn, su and tc carry labels, because the start-up bench sets the zero-current state on them in the extracted netlist.
+layout/wurx_bias.tcl draws the cell in Magic with the kit's device generators, and reads every device, size and net from the cell builder, so that it follows a new sizing without edits. It shares layout/magic.tcl, the drawing helpers, with the detector's script. The cell measures 9,042 um² in the sign-off run of ``bash .ci/run`` with the committed sizes, against its 3,500 um² share, so the bias_area row fails and stays listed in signoff/pending. Most of the area is the NMOS mirror's stacks of five 10 um segments, which the 1 % rule asks for at the diode's low current density. With the detector's 4,361 um² that leaves less than 6,600 um² of the 20,000 um² limit for the gain chain, the canceller, the comparator and the top cell's wiring, so a denser NMOS mirror comes with the start-up fix. The inner nets pg, gs, ga, x, gn, su and tc carry labels, because the start-up bench sets the zero-current state on them in the extracted netlist.

@@ -238,3 +238,44 @@ test bias-supply-none {a supply checked at no point is refused} -body {
 test bias-supply-garbled {a garbled supply current is refused} -body {
     ::wurx::bias::check_supply {{corner tt temp 27 supply x}} 4e-7
 } -returnCodes error -match glob -result {*is 'x'*}
+
+# Count the cell's own supply current
+#
+# The threshold current is the cell's own and the replica's belongs to the
+# detector, so 1.0 uA from the supply with 0.6 uA into the replica and
+# 0.06 uA of threshold current is 0.46 uA.
+foreach {name found own} {
+    typical   {supply 1.0e-6 irep 0.6e-6 ith 0.06e-6} 0.460
+    threshold {supply 1.0e-6 irep 0.6e-6 ith 0.2e-6}  0.600
+    replica   {supply 1.0e-6 irep 0.2e-6 ith 0.06e-6} 0.860
+} {
+    test bias-own-supply-$name "the cell's own supply adds ith and leaves out irep ($name)" -body [list \
+        format %.3f [list [expr {1e6 * [::wurx::bias::own_supply $found]}]]] -result $own
+}
+
+foreach {name found message} {
+    no-threshold {supply 1.0e-6 irep 0.6e-6}        {*gave no ith current*}
+    garbled      {supply 1.0e-6 irep x ith 0.06e-6} {*the irep current is 'x'*}
+} {
+    test bias-own-supply-$name "a run with a $name current is refused" -body [list \
+        ::wurx::bias::own_supply $found] -returnCodes error -match glob -result $message
+}
+
+# Compare the currents bench's supply with its own parts
+#
+# bias-steps-second runs the bench at tt. Its supply figure must exceed the
+# threshold current it counts, and must come down by ith when ith is left
+# out, which a figure that leaves out ith or adds irep would not.
+test bias-supply-second {the currents bench's supply counts ith once and irep not at all} -body {
+    set folder build/tests/bias-supply
+    set design $::design
+    set header [::burlix::kit::header [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] tt]]
+    set netlist [::burlix::read_text build/netlist/wurx_bias.spice]
+    set detector [::burlix::read_text build/netlist/wurx_detector.spice]
+    set figures [::wurx::bias::currents $design tt $header $netlist $detector $folder/bench]
+    set found [::wurx::bias::settled_point $header $netlist $detector $folder/op]
+    set hand [expr {1e6 * ([dict get $found supply] - [dict get $found irep] + [dict get $found ith])}]
+    puts [format "tests: supply %.4f uA from the bench, %.4f uA by hand, ith %.1f nA" [dict get $figures supply_ua] $hand \
+        [dict get $figures ith_na]]
+    list [expr {abs([dict get $figures supply_ua] / $hand - 1) < 1e-6}] [expr {[dict get $figures ith_na] > 20}]
+} -result {1 1}

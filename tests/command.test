@@ -45,7 +45,8 @@ foreach {name arguments message} {
     characterise-few {characterise sg13_lv_nmos}           {*characterise needs CORNER*}
     lookup-few       {lookup sg13_lv_nmos tt id 1 0.6}     {*lookup needs VGS*}
     unknown-corner   {detbias typical}                     {*no corner named 'typical'*}
-    missing-netlist  {detbias --netlist build/none.spice}  {*build/none.spice is missing*}
+    missing-netlist  {detbias --netlist build/none.spice}  {*--netlist build/none.spice is missing}
+    folder-netlist   {detbias --netlist build}             {*--netlist build is a folder, not a netlist file}
     unknown-command  {simulate}                            {*usage:*burlix bench NAME ?CORNER?*}
 } {
     test command-$name "burlix [join $arguments] is refused" -body {
@@ -58,9 +59,9 @@ test command-unknown-status {an unknown command ends with status 2} -body {
 } -result 2
 
 # Take --netlist with and without a corner
-test command-netlist-alone {detbias --netlist FILE runs at tt on that netlist} -body {
+test command-netlist-alone {detbias --netlist FILE runs at tt on that netlist and prints the cell's digest} -body {
     lassign [burlix_run $fresh detbias --netlist build/netlist/wurx_detector.spice] code output
-    list $code [string match "*detbias bench of wurx_detector at tt*steps_off = *" $output]
+    list $code [string match "*detbias bench of wurx_detector at tt\nburlix: wurx_detector digest \[0-9a-f\]*steps_off = *" $output]
 } -result {0 1}
 
 test command-netlist-corner {carrier CORNER --netlist FILE runs at that corner} -body {
@@ -173,18 +174,7 @@ foreach {name arguments message} {
 }
 
 # Refuse a sign-off report without its logs
-test command-report-signoff-missing {the sign-off report refuses a missing bench log} -body {
+test command-report-signoff-missing {the sign-off report refuses a run without logs, naming the missing ones} -body {
     refused [burlix_run $fresh report-signoff --signoff build/tests/no_signoff --folder build/tests/report] \
-        {*build/tests/no_signoff/spec/detbias/tt/command.log is missing*}
-} -result {1 1}
-
-test command-report-signoff-garbled {the sign-off report refuses a log without its figure} -setup {
-    set logs [file join $fresh build tests garbled_signoff spec]
-    foreach corner {tt ss_cold ff_hot sf fs} {
-        ::burlix::write_text $logs/detbias/$corner/command.log "steps_off = 0.2\nstep_na = 1.8\n"
-        ::burlix::write_text $logs/carrier/$corner/command.log "carrier_ratio = 0.98\n"
-    }
-} -body {
-    refused [burlix_run $fresh report-signoff --signoff build/tests/garbled_signoff --folder build/tests/report] \
-        {*the run printed no value for ripple_mv*}
+        {*build/tests/no_signoff holds no detbias run at tt, ss_cold, ff_hot, sf, fs (5 of 5 missing*}
 } -result {1 1}

@@ -131,13 +131,43 @@ test noise-mirror {MLD's share at vd is its own current noise times the ratio an
     close_to $share $hand 0.10
 } -result 1
 
-test noise-transresistance {the transresistance is RT with its end resistances within 3 %} -body {
+# Compare the transresistance with RT
+#
+# The detector's and the load's output resistance lie in parallel with RT,
+# which brings the transresistance about 7 % below RT's drawn value.
+test noise-transresistance {the transresistance lies below RT with its end resistances and within 10 % of it} -body {
     set noise [::wurx::detector::cell_noise $header $netlist $sizes $law $runs/noise-rt]
     set length [expr {1e-6 * [dict get $sizes segment_l] * [dict get $sizes rt_segments]}]
     set width [expr {1e-6 * [dict get $sizes resistor_w]}]
     set rt [expr {260.0 * $length / ($width + 0.006e-6) + 2 * 35e-6 / $width}]
     puts [format "tests: transresistance %.4f MOhm, RT %.4f MOhm" [expr {1e-6 * [dict get $noise transresistance]}] [expr {1e-6 * $rt}]]
     list [expr {[dict get $noise transresistance] < $rt}] [close_to [dict get $noise transresistance] $rt 0.10]
+} -result {1 1}
+
+# Compare the noise bench's step with the square law
+#
+# The step at vd for a 20 mV carrier is (A²/4) d2Id/dVg2 at the detector's
+# peak, with the drain held at 0.6 V as the bench holds it, times the cell's
+# resistance at vd. That resistance is found here from the drain's move for
+# 20 nA injected at vd, not from the bench's small-signal transfer.
+test detnoise-step {the noise bench's step is (A²/4) d2Id/dVg2 at the peak times the resistance at vd within 10 %} -body {
+    set figures [::wurx::detector::detnoise $header $netlist $sizes $law $runs/detnoise-step]
+    set found [::burlix::peak::sweep_peak sg13_lv_nmos [expr {[dict get $sizes finger_w] * [dict get $sizes fingers]}] \
+        [dict get $sizes l] [dict get $sizes fingers] $tt $runs/detnoise-peak]
+    set load [expr {[dict get $law detector] / [::wurx::detector::load_ratio $sizes]}]
+    set lines [list "vsupply vdd 0 1.2" "vreference vref 0 [dict get $sizes vref]" "vsource source 0 0" \
+        "ccouple source rf 10p" "ireplica 0 irep [dict get $law replica]" "iload iload 0 $load" "iinject 0 vd 0" \
+        [::wurx::detector::instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq 0}] \
+        ".options reltol=1e-7 abstol=1e-15 vntol=1e-10" .control "dc iinject -10n 10n 20n" \
+        "let resistance = (v(vd)\[1\] - v(vd)\[0\]) / 20n" "echo resistance = \$&resistance" .endc]
+    set deck [::burlix::ngspice::deck "resistance at vd" $header [list $netlist [join $lines \n]]]
+    set resistance [dict get [::burlix::ngspice::run $runs/detnoise-resistance $deck {resistance}] resistance]
+    set hand [expr {0.02 ** 2 / 4 * [dict get $found d2] * $resistance}]
+    puts [format "tests: detnoise step %.4f mV, (A²/4) d2Id/dVg2 %.4f nA times %.4f MOhm %.4f mV" \
+        [dict get $figures step_mv] [expr {1e9 * 0.02 ** 2 / 4 * [dict get $found d2]}] [expr {1e-6 * $resistance}] \
+        [expr {1e3 * $hand}]]
+    list [close_to [dict get $figures step_mv] [expr {1e3 * $hand}] 0.10] \
+        [close_to [dict get $figures step_over_noise] [expr {1e3 * [dict get $figures step_mv] / [dict get $figures noise_uv]}] 1e-9]
 } -result {1 1}
 
 # Gather the imbalance statistics

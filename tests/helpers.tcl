@@ -8,7 +8,7 @@ proc project_copy {name} {
     set folder [file normalize [file join build tests copies $name]]
     file delete -force $folder
     file mkdir $folder/build
-    foreach part {bin burlix design signoff bench} {
+    foreach part {bin burlix design signoff bench layout} {
         exec cp -a $part $folder/$part
     }
     foreach part {netlist design} {

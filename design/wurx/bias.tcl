@@ -37,6 +37,14 @@ namespace eval ::wurx::bias {
     # Settle the operating points past the window, because the timer's first
     # inverter draws current while its input crosses the threshold
     variable settle 200e-6
+
+    # Name what the sign-off figures depend on
+    #
+    # The benches load the bias cell with the detector cell's schematic and
+    # judge the outputs against the detector's bias law.
+    variable signoff_inputs {build/netlist/wurx_bias.spice build/netlist/wurx_detector.spice
+        build/design/detector_bias.tcl layout/wurx_bias.tcl layout/magic.tcl}
+    variable bench_settings {outputs targets settle window_limit step seeds}
 }
 
 # Read the sizes that bin/burlix size chose
@@ -321,9 +329,24 @@ proc ::wurx::bias::currents {design corner header netlist detector folder} {
         dict set figures ${name}_na [expr {1e9 * $current}]
         dict set figures ${name}_error_pct [expr {100 * ($current / [nominal $name $law $typical] - 1)}]
     }
-    dict set figures supply_ua [expr {1e6 * ([dict get $found supply] - [dict get $found irep] + [dict get $found ith])}]
+    dict set figures supply_ua [expr {1e6 * [own_supply $found]}]
     dict set figures replica_steps [replica_steps [dict get $found vreplica] $law]
     return $figures
+}
+
+# Find the cell's own supply current
+#
+# Count the threshold current, which the bias cell's budget holds, and leave
+# out irep, which flows from the cell's supply into the detector's replica
+# and which the detector's budget holds.
+proc ::wurx::bias::own_supply {found} {
+    foreach name {supply irep ith} {
+        if {![dict exists $found $name]} {
+            error "burlix: the run gave no $name current"
+        }
+        set $name [::burlix::measure::finite "the $name current" [dict get $found $name]]
+    }
+    return [expr {$supply - $irep + $ith}]
 }
 
 # Run the supply bench
@@ -531,7 +554,7 @@ proc ::wurx::bias::run_bench {name design options} {
     lassign [::burlix::command::cell_bench $design $options wurx_bias bias$name] corner header netlist folder
     set detector build/netlist/wurx_detector.spice
     ::burlix::design::fresh $detector "make views rebuilds the schematic netlist"
-    puts "burlix: $name bench of wurx_bias at $corner"
+    ::wurx::announce wurx_bias $name $corner
     ::wurx::detector::print [$name $design $corner $header $netlist [::burlix::read_text $detector] $folder]
 }
 
@@ -545,13 +568,13 @@ proc ::wurx::bias::run_mismatch {design options} {
     set detector build/netlist/wurx_detector.spice
     ::burlix::design::fresh $detector "make views rebuilds the schematic netlist"
     set detector [::burlix::read_text $detector]
+    ::wurx::announce wurx_bias mismatch $corner
     if {[info exists ::env(SIGNOFF_CORNER)]} {
-        puts "burlix: mismatch bench of wurx_bias at $corner"
         ::wurx::detector::print [mismatch $design $corner $header $netlist $detector $folder]
         return
     }
     set limits [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] $corner]
-    puts "burlix: mismatch bench of wurx_bias at $corner, seeds 1 to $seeds"
+    puts "burlix: seeds 1 to $seeds"
     set samples {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         puts "burlix: seed $seed"
@@ -1186,7 +1209,7 @@ proc ::wurx::bias::check_points {sizes laws detector folder} {
         set corner [dict get $point limits]
         set found [operating_point [::burlix::kit::header $corner] $netlist $detector "{vdd}" \
             $folder/[dict get $point corner]-[dict get $point temp]]
-        set supply [expr {[dict get $found supply] - [dict get $found irep] + [dict get $found ith]}]
+        set supply [own_supply $found]
         lappend checks [dict create corner [dict get $point corner] temp [dict get $point temp] \
             supply $supply steps [replica_steps [dict get $found vreplica] $point] found $found]
     }
@@ -1217,23 +1240,25 @@ proc ::wurx::bias::check_supply {checks limit} {
 # Write the sign-off tables
 #
 # Read each run's printed figures from the bench logs of the last sign-off
-# run, one row per corner and temperature as sign-off named its folder.
-proc ::wurx::bias::report_signoff {runs folder} {
+# run, one row per corner and temperature as sign-off names its folders.
+proc ::wurx::bias::report_signoff {design runs folder} {
+    set points {}
+    foreach corner [::burlix::kit::corners [dict get $design limits]] {
+        foreach temp $::wurx::size::temperatures {
+            lappend points [dict get $corner name]_temp_$temp
+        }
+    }
+    lassign [::wurx::signoff_logs $runs wurx_bias biasstart $points {startup_us window_us gate_tau_us gate_taus}] - starts
+    lassign [::wurx::signoff_logs $runs wurx_bias biascur $points {replica_steps supply_ua irep_na iload_na ith_na}] - currents
     set rows {}
-    foreach log [lsort -dictionary [glob -nocomplain $runs/spec/biasstart/*/command.log]] {
-        set point [file tail [file dirname $log]]
-        set start [::burlix::ngspice::figures [::burlix::read_text $log] {startup_us window_us gate_tau_us gate_taus}]
-        set path $runs/spec/biascur/$point/command.log
-        set currents [::burlix::ngspice::figures [::burlix::read_text $path " (the currents bench of $point)"] \
-            {replica_steps supply_ua irep_na iload_na ith_na}]
+    foreach point $points {
+        set start [dict get $starts $point]
+        set found [dict get $currents $point]
         lappend rows [list $point [format "%.1f us" [dict get $start startup_us]] \
             [format "%.1f us" [dict get $start window_us]] [format "%.2f us" [dict get $start gate_tau_us]] \
-            [format %.1f [dict get $start gate_taus]] [format %+.2f [dict get $currents replica_steps]] \
-            [format "%.1f nA" [dict get $currents irep_na]] [format "%.1f nA" [dict get $currents iload_na]] \
-            [format "%.1f nA" [dict get $currents ith_na]] [format "%.3f uA" [dict get $currents supply_ua]]]
-    }
-    if {![llength $rows]} {
-        error "burlix: $runs holds no start-up runs of wurx_bias (signoff run signoff/wurx.toml makes them)"
+            [format %.1f [dict get $start gate_taus]] [format %+.2f [dict get $found replica_steps]] \
+            [format "%.1f nA" [dict get $found irep_na]] [format "%.1f nA" [dict get $found iload_na]] \
+            [format "%.1f nA" [dict get $found ith_na]] [format "%.3f uA" [dict get $found supply_ua]]]
     }
     set path [file join $folder bias_signoff.rst]
     ::burlix::write_text $path [::wurx::detector::table \

@@ -21,6 +21,11 @@ namespace eval ::wurx::detector {
 
     # Draw the same seeds as sign-off
     variable seeds 40
+
+    # Name what the sign-off figures depend on
+    variable signoff_inputs {build/netlist/wurx_detector.spice build/design/detector_bias.tcl
+        layout/wurx_detector.tcl layout/magic.tcl layout/extblock.py}
+    variable bench_settings {drain step amplitude carrier points short_form short_points coupling seeds}
 }
 
 # Read the chosen finger
@@ -1095,7 +1100,7 @@ proc ::wurx::detector::run_bias {design options} {
 proc ::wurx::detector::run_cell_bench {name design options} {
     variable sizes
     lassign [::burlix::command::cell_bench $design $options wurx_detector $name] corner header netlist folder
-    puts "burlix: $name bench of wurx_detector at $corner"
+    ::wurx::announce wurx_detector $name $corner
     print [$name $header $netlist $sizes [bias $corner] $folder]
 }
 
@@ -1108,13 +1113,13 @@ proc ::wurx::detector::run_imbalance {design options} {
     variable seeds
     lassign [::burlix::command::cell_bench $design $options wurx_detector imbalance] corner header netlist folder
     set bias [bias $corner]
+    ::wurx::announce wurx_detector imbalance $corner
     if {[info exists ::env(SIGNOFF_CORNER)]} {
-        puts "burlix: imbalance bench of wurx_detector at $corner"
         print [imbalance $header $netlist $sizes $bias $folder]
         return
     }
     set limits [::burlix::kit::corner [::burlix::kit::corners [dict get $design limits]] $corner]
-    puts "burlix: imbalance bench of wurx_detector at $corner, seeds 1 to $seeds"
+    puts "burlix: seeds 1 to $seeds"
     set values {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         set figures [imbalance [::burlix::kit::mismatch_header $limits $seed] $netlist $sizes $bias \
@@ -1162,26 +1167,26 @@ proc ::wurx::detector::run_report {design options} {
 }
 
 # Report the sign-off benches
-proc ::wurx::detector::run_report_signoff {design options} {
-    set folder [dict get $options folder]
-    if {$folder eq ""} { set folder build/doc }
-    set runs [dict get $options signoff]
-    if {$runs eq ""} { set runs build/signoff/wurx }
+#
+# Take the figures from the logs of the last sign-off run, and stamp the
+# measured file with the digest that those runs printed.
+proc ::wurx::detector::report_signoff {design runs folder} {
+    variable seeds
+    set corners [lmap corner [::burlix::kit::corners [dict get $design limits]] {dict get $corner name}]
+    lassign [::wurx::signoff_logs $runs wurx_detector detbias $corners {steps_off step_na}] digest detbias
+    lassign [::wurx::signoff_logs $runs wurx_detector carrier $corners {carrier_ratio ripple_mv}] - carrier
+    lassign [::wurx::signoff_logs $runs wurx_detector detnoise $corners {noise_uv step_mv step_over_noise}] - noise
     set rows {}
     set measured {}
-    foreach corner [lmap corner [::burlix::kit::corners [dict get $design limits]] {dict get $corner name}] {
-        set detbias [::burlix::ngspice::figures [::burlix::read_text $runs/spec/detbias/$corner/command.log] \
-            {steps_off step_na}]
-        dict set measured $corner [dict create step_na [dict get $detbias step_na] \
-            steps_off [dict get $detbias steps_off]]
-        set carrier [::burlix::ngspice::figures [::burlix::read_text $runs/spec/carrier/$corner/command.log] \
-            {carrier_ratio ripple_mv}]
-        set noise [::burlix::ngspice::figures [::burlix::read_text $runs/spec/detnoise/$corner/command.log] \
-            {noise_uv step_mv step_over_noise}]
-        lappend rows [list $corner [format %.2f [dict get $detbias steps_off]] \
-            [format "%.2f nA" [dict get $detbias step_na]] [format %.3f [dict get $carrier carrier_ratio]] \
-            [format "%.1f mV" [dict get $carrier ripple_mv]] [format "%.2f mV" [dict get $noise step_mv]] \
-            [format "%.0f uV rms" [dict get $noise noise_uv]] [format %.1f [dict get $noise step_over_noise]]]
+    foreach corner $corners {
+        set step [dict get $detbias $corner]
+        dict set measured $corner [dict create step_na [dict get $step step_na] steps_off [dict get $step steps_off]]
+        set ratio [dict get $carrier $corner]
+        set cell [dict get $noise $corner]
+        lappend rows [list $corner [format %.2f [dict get $step steps_off]] \
+            [format "%.2f nA" [dict get $step step_na]] [format %.3f [dict get $ratio carrier_ratio]] \
+            [format "%.1f mV" [dict get $ratio ripple_mv]] [format "%.2f mV" [dict get $cell step_mv]] \
+            [format "%.0f uV rms" [dict get $cell noise_uv]] [format %.1f [dict get $cell step_over_noise]]]
     }
     set path [file join $folder detector_signoff.rst]
     ::burlix::write_text $path [table "bin/burlix report-signoff, from the detbias, carrier and detnoise logs of signoff run signoff/wurx.toml on the extracted cell" \
@@ -1189,11 +1194,10 @@ proc ::wurx::detector::run_report_signoff {design options} {
     puts "burlix: wrote $path"
 
     # Gather the imbalance samples
-    set values {}
-    foreach log [lsort -dictionary [glob -nocomplain $runs/spec/imbalance/tt_sample_*/command.log]] {
-        lappend values [dict get [::burlix::ngspice::figures [::burlix::read_text $log] {imbalance_na}] imbalance_na]
-    }
-    set statistics [imbalance_statistics $values]
+    set samples {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} { lappend samples tt_sample_$seed }
+    lassign [::wurx::signoff_logs $runs wurx_detector imbalance $samples {imbalance_na}] - imbalance
+    set statistics [imbalance_statistics [lmap sample $samples {dict get $imbalance $sample imbalance_na}]]
     set path [file join $folder detector_imbalance.rst]
     ::burlix::write_text $path [table "bin/burlix report-signoff, from the imbalance logs of signoff run signoff/wurx.toml on the extracted cell at tt" \
         {Samples Mean Sigma {Farthest from zero}} [list [list [dict get $statistics samples] \
@@ -1205,7 +1209,7 @@ proc ::wurx::detector::run_report_signoff {design options} {
     set lines [list "# wurx_detector figures on the extracted cell" "#" \
         "# Generated by bin/burlix report-signoff from the detbias logs of a sign-off" \
         "# run. Run signoff and make save-docs to renew it, rather than editing it." "" \
-        "set cell_digest [::wurx::size::digest build/netlist/wurx_detector.spice]" "set detector_measured \{"]
+        "set cell_digest $digest" "set detector_measured \{"]
     dict for {corner values} $measured {
         lappend lines "    [list $corner $values]"
     }

@@ -55,39 +55,69 @@ namespace eval ::wurx::size {
 
 # Read the detector's measured figures
 #
-# Refuse figures of another cell, because the file is written from a
-# sign-off run and committed, and would otherwise outlive a change of sizes.
-proc ::wurx::size::measured {path netlist corners} {
+# Read the file as data, line by line, rather than run it, and refuse figures
+# of another cell, because the file is written from a sign-off run and
+# committed, and would otherwise outlive a change of the cell.
+proc ::wurx::size::measured {path corners} {
     set text [::burlix::read_text $path " (bin/burlix report-signoff writes it from a sign-off run)"]
-    set detector_measured {}
-    set cell_digest ""
-    if {[catch {namespace eval ::wurx::size::figures $text} message]} {
-        error "burlix: $path does not read: $message"
-    }
-    foreach name {detector_measured cell_digest} {
-        if {![info exists ::wurx::size::figures::$name]} {
-            error "burlix: $path sets no $name"
+    set digest ""
+    set figures {}
+    set state before
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "$path line $number"
+        if {[regexp {^\s*(#.*)?$} $line]} continue
+        if {$state eq "before" && [regexp {^set cell_digest (\S+)$} $line -> value]} {
+            if {$digest ne ""} {
+                error "burlix: $where sets cell_digest a second time"
+            }
+            if {![regexp {^[0-9a-f]{8}$} $value]} {
+                error "burlix: $where gives the digest '$value', not eight hexadecimal digits"
+            }
+            set digest $value
+        } elseif {$state eq "before" && $line eq "set detector_measured \{"} {
+            set state inside
+        } elseif {$state eq "inside" && [regexp {^\s+(\S+) \{step_na (\S+) steps_off (\S+)\}$} $line -> corner step off]} {
+            if {[dict exists $figures $corner]} {
+                error "burlix: $where gives the corner $corner a second time"
+            }
+            if {![::burlix::is_decimal $step] || $step <= 0} {
+                error "burlix: $where gives the detbias step at $corner as '$step', not a positive number"
+            }
+            if {![::burlix::is_decimal $off] || $off < 0} {
+                error "burlix: $where gives steps_off at $corner as '$off', not a number of zero or more"
+            }
+            dict set figures $corner [dict create step_na [expr {double($step)}] steps_off [expr {double($off)}]]
+        } elseif {$state eq "inside" && $line eq "\}"} {
+            set state after
+        } else {
+            error "burlix: $where reads '[string trim $line]', which is no line of measured figures"
         }
-        set $name [set ::wurx::size::figures::$name]
     }
-    namespace delete ::wurx::size::figures
-    set digest [digest $netlist]
-    if {$cell_digest ne $digest} {
-        error "burlix: $path holds figures of another wurx_detector (digest $cell_digest, the netlist's is $digest), so sign-off and bin/burlix report-signoff must run again"
+    if {$digest eq ""} {
+        error "burlix: $path sets no cell_digest"
+    }
+    if {$state ne "after"} {
+        error "burlix: $path holds no closed detector_measured block"
+    }
+
+    # Match the cell and the corners
+    set current [::wurx::digest wurx_detector]
+    if {$digest ne $current} {
+        error "burlix: $path holds figures of another wurx_detector (digest $digest, the cell's is $current), so sign-off and bin/burlix report-signoff must run again"
     }
     foreach corner $corners {
-        if {![dict exists $detector_measured $corner step_na]} {
+        if {![dict exists $figures $corner]} {
             error "burlix: $path holds no detbias step for the corner $corner"
         }
-        ::burlix::measure::finite "the detbias step at $corner" [dict get $detector_measured $corner step_na]
     }
-    return $detector_measured
-}
-
-# Fingerprint a netlist
-proc ::wurx::size::digest {path} {
-    set text [::burlix::read_text $path " (make views writes it)"]
-    return [format %08x [zlib crc32 [regsub -all -line {^\*.*$} $text {}]]]
+    dict for {corner values} $figures {
+        if {$corner ni $corners} {
+            error "burlix: $path holds figures of a corner $corner that the limits do not name"
+        }
+    }
+    return $figures
 }
 
 # Move a corner to another temperature
@@ -296,7 +326,7 @@ proc ::wurx::size::run {design options} {
     set corners [::burlix::kit::corners [dict get $design limits]]
     set names [lmap corner $corners {dict get $corner name}]
     foreach name $names { stage_noise build/tables $name }
-    set figures [measured $measured $netlist $names]
+    set figures [measured $measured $names]
 
     # Measure the cell
     set folder build/runs/size

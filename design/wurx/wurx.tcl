@@ -43,12 +43,71 @@ proc ::wurx::benches {} {
 
 # Write every sign-off table
 proc ::wurx::run_report_signoff {design options} {
-    detector::run_report_signoff $design $options
     set folder [dict get $options folder]
     if {$folder eq ""} { set folder build/doc }
     set runs [dict get $options signoff]
     if {$runs eq ""} { set runs build/signoff/wurx }
-    bias::report_signoff $runs $folder
+    detector::report_signoff $design $runs $folder
+    bias::report_signoff $design $runs $folder
+}
+
+# Fingerprint what a cell's sign-off figures depend on
+#
+# Each cell names the built and layout files that its benches read or that
+# sign-off extracts, and the settings of its benches.
+proc ::wurx::digest {cell} {
+    set space [dict get {wurx_detector ::wurx::detector wurx_bias ::wurx::bias} $cell]
+    set settings {}
+    foreach name [set ${space}::bench_settings] {
+        lappend settings [list $name [set ${space}::$name]]
+    }
+    return [::burlix::digest [set ${space}::signoff_inputs] [join $settings \n]]
+}
+
+# Open a cell bench's log
+#
+# Print the cell's digest, so that a report made from the log later can
+# tell whether the cell has changed since.
+proc ::wurx::announce {cell bench corner} {
+    puts "burlix: $bench bench of $cell at $corner"
+    puts "burlix: $cell digest [digest $cell]"
+}
+
+# Read a bench's sign-off logs
+#
+# Take every run that sign-off makes of the bench, name the missing ones,
+# and refuse logs that ran against another digest of the cell than the
+# others or than the cell's files give now.
+proc ::wurx::signoff_logs {runs cell bench points names} {
+    set missing {}
+    set figures {}
+    set digests {}
+    foreach point $points {
+        set path [file join $runs spec $bench $point command.log]
+        if {![file readable $path]} {
+            lappend missing $point
+            continue
+        }
+        set found [regexp -all -inline -line "^burlix: $cell digest (\\S+)\\s*\$" [::burlix::read_text $path]]
+        if {[llength $found] != 2} {
+            error "burlix: $path gives [expr {[llength $found] / 2}] digests of $cell, not one"
+        }
+        dict lappend digests [lindex $found 1] $point
+        dict set figures $point [::burlix::ngspice::log_figures $path $names]
+    }
+    if {[llength $missing]} {
+        error "burlix: $runs holds no $bench run at [join $missing {, }] ([llength $missing] of [llength $points] missing, signoff run signoff/wurx.toml makes them)"
+    }
+    if {[dict size $digests] > 1} {
+        set parts [lmap {digest points} $digests {string cat "$digest at " [join $points {, }]}]
+        error "burlix: the $bench logs in $runs come from more than one run of $cell ([join $parts {; }])"
+    }
+    set logged [lindex [dict keys $digests] 0]
+    set current [digest $cell]
+    if {$logged ne $current} {
+        error "burlix: the $bench logs in $runs ran against $cell digest $logged, but its netlist, layout scripts and bench settings give $current now, so signoff run signoff/wurx.toml must run again"
+    }
+    return [list $logged $figures]
 }
 
 # Read a cell's subckt ports

@@ -1,0 +1,9 @@
+# Limits with the typical corner alone
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27

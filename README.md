@@ -16,7 +16,7 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 | `make study` | runs the detector study and the cell study at tt into build/study |
 | `make save-study` | copies the studies' choice, tables and plot over the committed ones |
 | `make size` | sizes the chain from the detector's measured figures and then the bias cell, writes design/wurx/chain_size.tcl, design/wurx/bias_size.tcl and the tables build/doc/budget.rst and build/doc/bias_size.rst |
-| `make cace-install` | installs CACE into a venv under build/ |
+| `make cace-install` | installs CACE into a venv of /usr/bin/python3 under build/ and checks that `cace --version` runs |
 | `make datasheet` | runs the detector's and the bias cell's CACE datasheets at every corner (see cace/README.md) |
 | `make report` | writes the document tables of the plain path into build/doc |
 | `make save-docs` | copies those tables, and the sign-off tables and figures of the last sign-off run, into doc/tables and design/wurx, then sizes the chain again |
@@ -25,7 +25,7 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 | `make check` | builds everything from source, runs the own tests and `signoff run signoff/wurx.toml`, then prints signoff/pending |
 | `make save-views` | copies the rebuilt schematics, symbols and testbenches over the committed ones |
 
-The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first. The own tests end with a line of the form `N passed, N failed`, and `tclsh tests/all.tcl NAME ...` runs only the named suites.
+The test command is `make check`. CI runs it through `.ci/run`, which installs the packages the build uses first, installs CACE and runs both datasheets. The own tests end with a line of the form `N passed, N failed`, `tclsh tests/all.tcl NAME ...` runs only the named suites, and `tclsh tests/all.tcl --match PATTERN NAME ...` only the tests of those suites whose names match the pattern.
 
 The time below is from a clean clone held to two cores of one machine with `taskset`, starting from an empty build/, so it includes the CACE install and the device tables. It is from the release before the bias cell, which adds about 20 minutes (doc/ci_budget.rst). The times of `make` and `make test` were not measured again.
 
@@ -49,7 +49,9 @@ Sign-off runs the detector's own benches through `bin/burlix detbias`, `bin/burl
 
 The leaf-cell layouts are drawn by the Magic Tcl scripts in layout/ with the kit's device generators. Magic leaves the EXTBlock layer (111/0) out of its GDS, so layout/extblock.py adds it over every rppd body of the cells that hold resistors before sign-off reads the file.
 
-The document tables of figures in doc/tables are generated. `bin/burlix report` writes the bias law and the operating point from plain-path runs, and sign-off holds them equal to a fresh run. `bin/burlix report-signoff` writes the detector's and the bias cell's sign-off figures from the bench logs of the last `signoff run`, and design/wurx/detector_measured.tcl for the chain sizing. The sizing refuses that file once the cell's netlist has changed, so after a change of the detector you run sign-off and `make save-docs` again.
+The document tables of figures in doc/tables are generated. `bin/burlix report` writes the bias law and the operating point from plain-path runs, and sign-off holds them equal to a fresh run. `bin/burlix report-signoff` writes the detector's and the bias cell's sign-off figures from the bench logs of the last `signoff run`, and design/wurx/detector_measured.tcl for the chain sizing.
+
+Every cell bench prints its cell's digest in its log, a fingerprint of what its figures depend on: the schematic netlists that it reads, the detector's bias law, the cell's layout scripts and the bench settings. `bin/burlix report-signoff` refuses a run that lacks a corner, a temperature or one of the 40 mismatch samples of a bench, and names the missing ones. It also refuses logs of one bench that give two digests, or a digest other than the cell's files give now, so a run made before a change of the cell is never reported. design/wurx/detector_measured.tcl carries the digest of its logs, and the sizing reads the file as data and refuses it once the digest has changed, so after a change of the detector you run sign-off and `make save-docs` again.
 
 ## Sign-off
 

@@ -11,11 +11,11 @@ The datasheets hold electrical parameters only, because DRC, LVS and area belong
 
 ## Use
 
-CACE 2.13.0 is installed into a venv of its own under build/, so it never mixes with the Python that the layout step uses.
+CACE 2.13.0 is installed into a venv of its own under build/, so it never mixes with the Python that the layout step uses. The venv is made from /usr/bin/python3 (set `CACE_PYTHON` for another), which needs Debian's python3-venv and python3-tk, because CACE imports matplotlib's Tk backend. The install runs `cace --version` and fails when that fails, so a missing tkinter shows at once rather than in every later run.
 
 | Command | What it does |
 |---|---|
-| `make cace-install` | installs CACE into build/venv, or prints the end of the pip log and fails |
+| `make cace-install` | installs CACE into build/venv and runs `cace --version`, or prints the end of the failing log and fails |
 | `make datasheet` | builds the netlists and runs `bin/burlix datasheet` on both datasheets |
 | `bin/burlix datasheet FILE` | runs CACE on one datasheet (wurx_detector.yaml when no file is given) |
 
