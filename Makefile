@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 CELLS := wurx_detector wurx_bias
 RESISTOR_CELLS := wurx_detector
-DESIGN := $(wildcard design/wurx/*.tcl)
+DESIGN := $(wildcard design/wurx/*.tcl design/wurx/*/*.tcl)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 CORNERS := tt ss_cold ff_hot sf fs
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(CORNERS:%=build/tables/$(device)_%.tsv))
@@ -92,7 +92,7 @@ study: tables
 
 # Copy the study's choice, table and plot over the committed ones
 save-study: study
-	cp build/study/detector_size.tcl design/wurx/
+	cp build/study/detector_choice.tcl design/wurx/detector/choice.tcl
 	cp build/study/detector_study_table.rst doc/
 	cp build/study/detector_cell_study.rst doc/tables/
 	cp build/study/detector_study.png doc/plots/
@@ -110,7 +110,7 @@ save-docs: report
 	./bin/burlix report-signoff
 	cp build/doc/detector_signoff.rst build/doc/detector_imbalance.rst build/doc/detector_bias_law.rst build/doc/wurx_detector_op.rst doc/tables/
 	cp build/doc/bias_signoff.rst doc/tables/
-	cp build/doc/detector_measured.tcl design/wurx/
+	cp build/doc/detector_measured.tcl design/wurx/detector/measured.tcl
 	$(MAKE) size
 	cp build/doc/budget.rst build/doc/bias_size.rst doc/tables/
 
@@ -124,9 +124,11 @@ test: views tables cace-install
 
 # Run the own tests, then sign-off, then print what is still open
 check: views tables study report size cace-install
-	@status=0; \
+	@status=0; begin=$$(date +%s); \
 	tclsh tests/all.tcl || status=1; \
+	echo "check: the own tests took $$(( $$(date +%s) - begin )) s"; begin=$$(date +%s); \
 	signoff run signoff/wurx.toml || status=1; \
+	echo "check: sign-off took $$(( $$(date +%s) - begin )) s"; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status

@@ -47,7 +47,7 @@ proc ::burlix::design::load {path} {
     # Build the cells and benches
     set folder [file dirname $path]
     set design [dict create path $path name $name namespace $space folder $folder \
-        files [lsort [glob -directory $folder *.tcl]] kit $kit limits $limits]
+        files [sources $folder] kit $kit limits $limits]
     foreach command {cells benches} {
         if {[catch {${space}::$command} value options]} {
             error "burlix: [where [dict get $options -errorinfo] $path]: $value"
@@ -61,6 +61,15 @@ proc ::burlix::design::load {path} {
     dict set design commands $commands
     set loaded $design
     return $design
+}
+
+# List a design's Tcl files, those of its cells' folders too
+proc ::burlix::design::sources {folder} {
+    set files [glob -nocomplain -directory $folder *.tcl]
+    foreach inner [glob -nocomplain -directory $folder -type d *] {
+        lappend files {*}[sources $inner]
+    }
+    return [lsort $files]
 }
 
 # Locate a design file error

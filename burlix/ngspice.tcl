@@ -27,10 +27,17 @@ namespace eval ::burlix::ngspice {
 }
 
 # Run a deck in its own folder
-#
-# Add num_threads=1 to the copied .spiceinit, because ngspice loads OSDI
-# devices on two OpenMP threads whatever OMP_NUM_THREADS says.
 proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
+    return [lindex [run_all [list [list $folder $deck $figures]] $kit] 0]
+}
+
+# Run decks at once, each in its own folder
+#
+# Start every deck before waiting for any, so that the decks of one bench
+# share the machine's cores. Add num_threads=1 to each copied .spiceinit,
+# because ngspice loads OSDI devices on two OpenMP threads whatever
+# OMP_NUM_THREADS says. Return each deck's figures in the order given.
+proc ::burlix::ngspice::run_all {jobs {kit ""}} {
     variable program
     if {$kit eq ""} { set kit [::burlix::kit::active] }
     set spiceinit [::burlix::kit::spiceinit $kit]
@@ -38,43 +45,68 @@ proc ::burlix::ngspice::run {folder deck figures {kit ""}} {
         error "burlix: the simulator '$program' is not installed"
     }
 
-    # Write the run folder
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spiceinit [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "\n* one thread for this run\nset num_threads=1"
-    close $channel
-    ::burlix::write_text [file join $folder deck.sp] "$deck\n"
+    # Write the run folders
+    foreach job $jobs {
+        lassign $job folder deck
+        file delete -force $folder
+        file mkdir $folder
+        file copy $spiceinit [file join $folder .spiceinit]
+        set channel [open [file join $folder .spiceinit] a]
+        puts $channel "\n* one thread for this run\nset num_threads=1"
+        close $channel
+        ::burlix::write_text [file join $folder deck.sp] "$deck\n"
+    }
 
-    # Run ngspice in the folder
+    # Start ngspice in every folder
     set saved [array get ::env]
     set ::env(PDK) $kit
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
-    cd $folder
-    set status [catch {exec $program -b deck.sp >& run.log} message]
-    cd $here
+    set channels {}
+    set failed ""
+    foreach job $jobs {
+        cd [lindex $job 0]
+        if {[catch {open "|$program -b deck.sp >& run.log" w} channel]} {
+            set failed $channel
+        } else {
+            lappend channels $channel
+        }
+        cd $here
+        if {$failed ne ""} break
+    }
     array unset ::env
     array set ::env $saved
 
-    # Read the log
-    set log [file join $folder run.log]
-    if {![file readable $log]} {
-        error "burlix: ngspice left no log in $folder ($message)"
+    # Wait for each and read its log
+    set statuses {}
+    foreach channel $channels {
+        lappend statuses [list [catch {close $channel} message] $message]
     }
-    set text [::burlix::read_text $log]
-    if {$status} {
-        error "burlix: ngspice failed in $folder: [first_failure $text $message]"
+    if {$failed ne ""} {
+        error "burlix: ngspice did not start: $failed"
     }
-    set failure [first_failure $text ""]
-    if {$failure ne ""} {
-        error "burlix: ngspice reported an error in $folder: $failure"
+    set results {}
+    foreach job $jobs status $statuses {
+        lassign $job folder deck figures
+        lassign $status code message
+        set log [file join $folder run.log]
+        if {![file readable $log]} {
+            error "burlix: ngspice left no log in $folder ($message)"
+        }
+        set text [::burlix::read_text $log]
+        if {$code} {
+            error "burlix: ngspice failed in $folder: [first_failure $text $message]"
+        }
+        set failure [first_failure $text ""]
+        if {$failure ne ""} {
+            error "burlix: ngspice reported an error in $folder: $failure"
+        }
+        if {[catch {figures $text $figures} result]} {
+            error "$result (run in $folder)"
+        }
+        lappend results $result
     }
-    if {[catch {figures $text $figures} result]} {
-        error "$result (run in $folder)"
-    }
-    return $result
+    return $results
 }
 
 proc ::burlix::ngspice::first_failure {text fallback} {

@@ -11,9 +11,9 @@ The spare is the largest k for which both hold, printed in dB. A sizing with k u
 Running the sizing
 ------------------
 
-You run the sizing with ``make size``, which calls ``bin/burlix size``. It reads the specification's corners, the device tables of ``make tables``, and the detector's figures on the extracted cell in design/wurx/detector_measured.tcl, and it measures the detector cell on the schematic at every corner at -40, 27 and 85 degC. It then searches the chain's knobs for the best worst-case spare and writes design/wurx/chain_size.tcl and the table build/doc/budget.rst, which sign-off holds equal to doc/tables/budget.rst. The run takes about a minute on one core.
+You run the sizing with ``make size``, which calls ``bin/burlix size``. It reads the specification's corners, the device tables of ``make tables``, and the detector's figures on the extracted cell in design/wurx/detector/measured.tcl, and it measures the detector cell on the schematic at every corner at -40, 27 and 85 degC. It then searches the chain's knobs for the best worst-case spare and writes design/wurx/chain_size.tcl and the table build/doc/budget.rst, which sign-off holds equal to doc/tables/budget.rst. The sizing runs its independent points one process per core, and the whole of ``make size``, with the bias cell, took 2 minutes 53 seconds on eight cores (12.7 minutes of CPU).
 
-design/wurx/detector_measured.tcl is written by ``bin/burlix report-signoff`` from the detbias logs of a sign-off run, and ``make save-docs`` copies it in. It carries the digest that the sign-off benches printed, which covers the cell's schematic netlist, its bias law, its layout scripts and the bench settings. The sizing reads the file as data and refuses it once that digest has changed, so after a change of the detector you run sign-off and ``make save-docs`` again.
+design/wurx/detector/measured.tcl is written by ``bin/burlix report-signoff`` from the detbias logs of a sign-off run, and ``make save-docs`` copies it in. It carries the digest that the sign-off benches printed, which covers the cell's schematic netlist, its bias law, its layout scripts and the bench settings. The sizing reads the file as data and refuses it once that digest has changed, so after a change of the detector you run sign-off and ``make save-docs`` again.
 
 The sizing stops with a message that names the cause, and writes nothing into design/, when a table is missing, when a corner has no detbias step or the figures belong to another cell, when the limits file does not read, when no chain in the search brings the step across the threshold within half the time to the sample, or when either inequality fails with k = 1 at any point. In the last case every failing point is named with its corner, its temperature and the inequality.
 
@@ -57,4 +57,4 @@ The search covers a gain of 34, 37 and 40 dB, a chain pole of 5 to 20 kHz and a 
 
 Both inequalities hold at every corner and temperature with a spare of 4.6 dB or more, so no point is a risk. The spare is least at 85 degC, where the detector's step is smallest, and the noise term is most of E everywhere. The window of threshold over step in which both inequalities keep 3 dB is what the bias cell's threshold current must follow over process and temperature, and the bias sizing centres it there.
 
-The canceller must trim 4 sigma of the detector cell's imbalance and of the chain's own offset referred to a current at vd. With the imbalance of 9.6 nA sigma on the schematic that is 39.0 nA against the 60 nA planned for the VI converter. The planned range gives a limit of 14.9 nA sigma, and the detector_imbalance row holds 14.5 nA. The limits of the detector_noise rows (10 Hz to 20 kHz at vd) come from scaling the cell's density at each point until the spare falls to 3 dB. A corner's limit is its noise at its own temperature times the least of its three scales. The sizing gives 218 uV at tt, 211 uV at sf, 225 uV at fs, 249 uV at ss_cold and 190 uV at ff_hot, against 160, 159, 161, 181 and 141 uV measured, and the rows hold 211 uV at tt, sf and fs, 248 uV at ss_cold and 189 uV at ff_hot. The area estimate from the sizes and the plan's items is 15,600 um² against the 20,000 um² limit.
+The canceller must trim 4 sigma of the detector cell's imbalance and of the chain's own offset referred to a current at vd, plus the imbalance's mean, whatever its sign. The sizing draws 40 seeds of the detector cell with ideal sources at tt and at ss_cold, where the spread is largest: a mean of -1.1 nA and 9.6 nA sigma at tt, and -1.5 nA and 12.2 nA at ss_cold on the schematic, so the trim is 50.8 nA at ss_cold against the 60 nA planned for the VI converter. The planned range and the larger mean give a limit of 14.5 nA sigma, which the detector_imbalance row holds. That row feeds the detector from wurx_bias, whose own ratio error is not in the budget's figure, and it is not met yet (doc/wurx_detector.rst). The limits of the detector_noise rows (10 Hz to 20 kHz at vd) come from scaling the cell's density at each point until the spare falls to 3 dB. A corner's limit is its noise at its own temperature times the least of its three scales. The sizing gives 218.1 uV at tt, 210.9 uV at sf, 225.0 uV at fs, 248.7 uV at ss_cold and 189.9 uV at ff_hot, against 160, 159, 161, 181 and 141 uV measured, and the rows hold 210 uV at tt, sf and fs, 248 uV at ss_cold and 189 uV at ff_hot. The area estimate from the sizes and the plan's items is 15,600 um² against the 20,000 um² limit.

@@ -191,6 +191,25 @@ A review of the budget release and the first bias cell probed the new commands a
      - Hand-figure tests for each figure that the sizing and the benches pick or compute, with unequal values in both orders where a worst, least or greatest is picked. Each bug is kept as a patch in tests/faults, and a test applies it to a copy and runs the tests named for it.
      - size-worst-*, size-search-*, size-noise-limits-*, size-own-noise-*, size-pair-sigma-*, size-stage-noise and size-cell-points in tests/size.test, detnoise-step in tests/detnoise.test, bias-own-supply-* and bias-supply-second in tests/bias.test, and planted-* in tests/planted.test, which fails if a bug leaves its tests passing.
 
+Two more findings of that review, on the imbalance and on CI's time, are covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - 24
+     - The trim budget counted 4 sigma of the detector's imbalance alone, fed from ideal sources at tt. Fed from wurx_bias, the bias cell's ratio error and the mean add to it, and the spread is larger at ss_cold.
+     - The imbalance bench takes irep, iload and acq from the schematic of wurx_bias in the same deck, so that both cells draw their mismatch in one sample, and the detector_imbalance row runs it at tt and ss_cold on the extracted detector. ``bin/burlix size`` measures the detector's own imbalance at tt and ss_cold and sizes the trim as 4 sigma of it and the chain's offset, plus the mean, at the corner that needs most.
+     - imbalance-fed in tests/detnoise.test (without mismatch the fed imbalance equals that of ideal sources at the bias cell's currents), budget-trim-* in tests/budget.test (the mean in both signs), and the detector_imbalance row. Fed from wurx_bias on the schematic, the imbalance is 16.7 nA sigma with a mean of 6.0 nA at tt and 20.4 nA with a mean of -10.5 nA at ss_cold (``bin/burlix imbalance``), and sign-off gives 18.1 and 22.6 nA on the extracted cell (doc/tables/detector_imbalance.rst), against the row's 14.5 nA, so the row stays listed in signoff/pending until the bias cell's mirrors are sized for it.
+   * - 33
+     - A clean ``.ci/run`` held to two cores took 81.7 minutes, 2,004 s of it in the fault runs, because the detbias fault entry reran detbias at all five corners one after another, and the sizing took 12 minutes on one core.
+     - detbias searches five biases, each a run of its own from its operating point with two copies, one period to settle and three to average, all five at once, which takes 84 s of CPU a corner against 342 s. ``make study`` and ``make size`` run their independent points one process per core, and the bias cell's operating points go straight to gmin stepping. .ci/run times every step, and doc/ci_budget.rst records them with a projection for the chain's benches.
+     - doc/ci_budget.rst and the CI time of every landing. Sign-off's fault entry can't choose its corners, and the pattern entry that could replace the detbias one waits for the pattern bench.
+
 Repairs after the review of the budget release
 ----------------------------------------------
 
@@ -203,7 +222,7 @@ The same review found these faults in Burlix, each with a failing case.
    * - Failing case
      - Fix
      - Covered by
-   * - design/wurx/detector_measured.tcl was run as Tcl, so it accepted a step of -3 or 0, kept the last of two entries for one corner, and ran a ``puts`` written into it.
+   * - The detector's measured file (now design/wurx/detector/measured.tcl) was run as Tcl, so it accepted a step of -3 or 0, kept the last of two entries for one corner, and ran a ``puts`` written into it.
      - The sizing reads the file line by line as data. It requires a positive step and a steps_off of zero or more, and refuses a second entry for a corner, a corner that the limits do not name and any other line.
      - size-measured-* in tests/size.test, among them size-measured-runs-nothing, which writes a command that would delete a file and checks that the file is still there.
    * - On a clean clone whose PATH gave /usr/bin/python3 (3.13, without tkinter), ``make cace-install`` succeeded and every CACE run then died on ``import tkinter``.

@@ -3,7 +3,7 @@ Detector study
 
 The detector's size is the hardest trade of wurx. At a given current the peak of d2Id/dVg2 fixes W/L, so the only freedom left is the size. A larger device has less 1/f noise, and a longer one a slower channel. The study measures, for candidate sizes on the peak, the current, the rectified step, the 1 GHz ratio of the RF model and the drain noise, and picks the size with the best step over noise that fits the detector's budget. A second study then sizes the cell around that device by its step over the cell's own output noise (see Cell study).
 
-You run both with ``make study`` at tt, on the tables of ``make tables``. ``make save-study`` copies their choice to design/wurx/detector_size.tcl and their tables and plot into doc/. Sign-off holds the committed choice and tables equal to a fresh run.
+You run both with ``make study`` at tt, on the tables of ``make tables``. ``make save-study`` copies their choice to design/wurx/detector/choice.tcl and their tables and plot into doc/. Sign-off holds the committed choice and tables equal to a fresh run.
 
 Method
 ------

@@ -49,7 +49,7 @@ Ports
 Normal operation
 ----------------
 
-You size the cell with ``make size`` (``bin/burlix size``), which sizes the chain first and then the bias cell, and writes design/wurx/bias_size.tcl and build/doc/bias_size.rst. design/wurx/bias.tcl holds the fixed sizes, the cell builder and the benches. After a change you run ``make views`` and ``make save-views``, as for every cell.
+You size the cell with ``make size`` (``bin/burlix size``), which sizes the chain first and then the bias cell, and writes design/wurx/bias/choice.tcl and build/doc/bias_size.rst. The folder design/wurx/bias/ holds the fixed sizes (sizes.tcl), the cell builder (cell.tcl), the benches (benches.tcl) and the law study and sizing (study.tcl). After a change you run ``make views`` and ``make save-views``, as for every cell.
 
 The sizing takes five steps.
 

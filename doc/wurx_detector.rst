@@ -44,7 +44,7 @@ The load mirrors the current at iload twice onto the drain, so a trim current at
 Sizes
 -----
 
-The detector study (doc/detector_study.rst) chose a 0.54/10 um detector, which the cell builds as two fingers of 0.27/10 um, and its cell study chose the load mirror and the replica. design/wurx/detector_size.tcl holds those choices and design/wurx/detector.tcl the rest. The resistor and capacitor values below follow from the kit's sheet resistance of 260 Ohm a square and its 1.5 fF/um² of cap_cmim.
+The detector study (doc/detector_study.rst) chose a 0.54/10 um detector, which the cell builds as two fingers of 0.27/10 um, and its cell study chose the load mirror and the replica. design/wurx/detector/choice.tcl holds those choices, and the folder design/wurx/detector/ the rest: the fixed sizes (sizes.tcl), the cell builder (cell.tcl), the benches (benches.tcl) and the studies (study.tcl). The resistor and capacitor values below follow from the kit's sheet resistance of 260 Ohm a square and its 1.5 fF/um² of cap_cmim.
 
 .. list-table::
    :header-rows: 1
@@ -105,11 +105,13 @@ Bias proof and carrier
 
 Sign-off runs three benches on the extracted cell at every corner, through ``bin/burlix detbias``, ``bin/burlix carrier`` and ``bin/burlix nqs``. You can run each on the schematic with ``bin/burlix detbias CORNER``, or on another netlist with ``--netlist FILE``, with or without a corner. The corner is tt when none is given.
 
-detbias sweeps the detector's gate in steps of 5 mV with its drain held at 0.6 V and finds the peak of d2Id/dVg2. It then searches seven gate biases, one step apart about that peak, for the largest rectified current of a 20 mV carrier at 1 GHz with 100 points a period. Two copies of the cell see the carrier at +A and -A and a third sees the bias alone, so that the capacitive drain current cancels, and so does the coupling of each bias step into the drain through the extracted resistors' slow nodes. Each bias is averaged over eight whole periods after two to settle, and a parabola fitted to the seven points about the greatest gives the top. The copies' differences are taken inside ngspice and printed with twelve digits, because at ff_hot the top is so flat that the rectified current changes by only 1 pA over the seven biases, and a measure's seven printed digits left it in steps of 0.1 pA. With seven digits a CI run once found no top at ff_hot. steps_off is the distance, in steps, from the gate voltage that the cell's own replica makes at the bias law's current to that top. In every bench with the drain held, the load's input runs into a resistor to ground that sets about its bias current, because with the input tied off the nets inside the load's stacks float and the extracted cell's operating point needed every convergence aid of ngspice. The load's current is then read from the supply and the resistor, and added back to the drain source's current.
+detbias sweeps the detector's gate in steps of 5 mV with its drain held at 0.6 V and finds the peak of d2Id/dVg2. It then searches five gate biases, one step apart about that peak, for the largest rectified current of a 20 mV carrier at 1 GHz with 100 points a period. Each bias is a run of its own from the operating point at that bias, and the five runs start at once, so that a corner takes the time of one run on a machine with five cores. Two copies of the cell see the carrier at +A and -A, so that the capacitive drain current cancels sample by sample, and the current without carrier is the operating point's, because a copy without carrier would stay there. Each bias is averaged over three whole periods after one to settle, and a parabola fitted to the five points gives the top. The copies' differences are taken inside ngspice and printed with twelve digits, because at ff_hot the top is so flat that the rectified current changes by only 1 pA over the search, and a measure's seven printed digits left it in steps of 0.1 pA.
+
+The search first ran as a staircase of seven biases in one transient, each averaged over eight periods after two to settle, with a third copy without carrier to take out the coupling of each bias step into the drain through the extracted resistors' slow nodes. That took 3 to 5 minutes a corner on the extracted cell. On the extracted cell at tt and ff_hot the short form puts the top within 0.03 and 0.12 of a step of the staircase's (0.46748 against 0.46734 V, and 0.40320 against 0.40378 V), and gives the same step within 0.02 %, in 84 s of CPU a corner against 342 s. steps_off is the distance, in steps, from the gate voltage that the cell's own replica makes at the bias law's current to that top. In every bench with the drain held, the load's input runs into a resistor to ground that sets about its bias current, because with the input tied off the nets inside the load's stacks float and the extracted cell's operating point needed every convergence aid of ngspice. The load's current is then read from the supply and the resistor, and added back to the drain source's current.
 
 carrier measures the rectified current of the cell at its own bias, through the 10 pF coupling capacitor, at the short-form carrier of 2 MHz with 20 points a period and at 1 GHz, both with the default model and with the drain held. With the real load it reads the carrier ripple at vd. nqs compares the RF model with the default one at 1 GHz, with the gate driven at the replica's voltage.
 
-Sign-off extracts the cell with wire resistance (parasitics = "rc"). ``bin/burlix report-signoff`` writes the table below from the bench logs of the sign-off run, here a run of ``signoff run signoff/wurx.toml --only drc,lvs,pex,spec`` on the cell with the larger replica and the bypass.
+Sign-off extracts the cell with wire resistance (parasitics = "rc"). ``bin/burlix report-signoff`` writes the table below from the bench logs of a whole ``signoff run signoff/wurx.toml`` of the committed cell, with the short-form detbias search.
 
 .. include:: tables/detector_signoff.rst
 
@@ -128,7 +130,7 @@ The chain sees the cell's own output noise and offset, not the detector's. Two b
 
 ``bin/burlix detnoise CORNER`` runs .noise at vd with the cell's real load, ideal sources at irep and iload and 10 pF from rf to ground, the least coupling capacitor that the datasheet allows. It integrates the output noise from 10 Hz to 20 kHz and lists each device's share on the schematic (an extracted netlist numbers its devices, so its shares are not listed). The step at vd is the rectified current at 1 GHz with the drain held, times the cell's transresistance at vd from a transfer-function analysis. It prints both and their ratio, and it writes the density from 1 Hz to 1 MHz, which the chain sizing reads (doc/budget.rst).
 
-``bin/burlix imbalance CORNER`` holds vd at vref and reads the current that the load gives beyond the detector, which RT would otherwise turn into an offset at vd. On the plain path it draws the kit's mismatch sections with the seeds 1 to 40 and prints the mean, the sigma and the sample farthest from zero. Under sign-off each sample is a run of its own, and sign-off takes the sigma.
+``bin/burlix imbalance CORNER`` holds vd at vref and reads the current that the load gives beyond the detector, which RT would otherwise turn into an offset at vd. The cell takes irep, iload and acq from the schematic of wurx_bias in the same deck, so that both cells draw their mismatch in the same sample, and the bias cell's other outputs are held at typical node voltages. On the plain path it draws the kit's mismatch sections with the seeds 1 to 40 and prints the mean, the sigma and the sample farthest from zero. Under sign-off each sample is a run of its own, at tt and at ss_cold, and sign-off takes the sigma.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +140,7 @@ The chain sees the cell's own output noise and offset, not the detector's. Two b
      - Limit
    * - detector_noise
      - detnoise.noise_uv at tt, sf and fs
-     - at most 211 uV rms
+     - at most 210 uV rms
    * - detector_noise_ss_cold
      - detnoise.noise_uv at ss_cold
      - at most 248 uV rms
@@ -149,18 +151,18 @@ The chain sees the cell's own output noise and offset, not the detector's. Two b
      - detnoise.step_over_noise at every corner
      - printed
    * - detector_imbalance
-     - sigma of imbalance.imbalance_na over 40 samples at tt
+     - sigma of imbalance.imbalance_na over 40 samples at tt and at ss_cold, fed from wurx_bias
      - at most 14.5 nA
 
-The limits come from the chain budget (doc/budget.rst). Each corner may have the noise that keeps 3 dB of spare at -40, 27 and 85 degC with its own step, so ss_cold, where the step is largest, and ff_hot, where it is smallest, have rows of their own. Four times the imbalance limit fits the 60 nA trim range planned for the canceller, beside the chain's own offset.
+The limits come from the chain budget (doc/budget.rst). Each corner may have the noise that keeps 3 dB of spare at -40, 27 and 85 degC with its own step, so ss_cold, where the step is largest, and ff_hot, where it is smallest, have rows of their own. Four times the imbalance limit fits the 60 nA trim range planned for the canceller, beside the chain's own offset and the detector's own mean, which ``bin/burlix size`` measures at tt and ss_cold with ideal sources (doc/budget.rst).
 
-Sign-off's 40 samples of the imbalance on the extracted cell at tt give the figures below, which ``bin/burlix report-signoff`` writes, and the table of the previous section gives the noise and the step at vd at every corner.
+Sign-off's 40 samples of the imbalance on the extracted cell, fed from wurx_bias, give the figures below at tt and ss_cold, which ``bin/burlix report-signoff`` writes, and the table of the previous section gives the noise and the step at vd at every corner.
 
 .. include:: tables/detector_imbalance.rst
 
-On the schematic at tt (``bin/burlix detnoise tt``) the cell gives 160 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 10.5. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the feed (51 uV), the load's two segments (43 and 45 uV), the replica's two (41 and 30 uV) and RT (17 uV). MBYP, open, adds nothing. The imbalance over 40 seeds on the schematic is 9.6 nA sigma (``bin/burlix size``).
+On the schematic at tt (``bin/burlix detnoise tt``) the cell gives 160 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 10.5. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the feed (51 uV), the load's two segments (43 and 45 uV), the replica's two (41 and 30 uV) and RT (17 uV). MBYP, open, adds nothing. The detector's own imbalance over 40 seeds on the schematic, with ideal sources, is 9.6 nA sigma at tt and 12.2 nA at ss_cold (``bin/burlix size``). Fed from the schematic of wurx_bias it is 16.8 nA sigma with a mean of 6.0 nA at tt, and 20.4 nA with a mean of -10.5 nA at ss_cold (``bin/burlix imbalance tt`` and ``bin/burlix imbalance ss_cold``), so the bias cell's own ratio error is the larger part, and the detector_imbalance row is not met (signoff/pending).
 
-tests/detnoise.test holds each figure against a second calculation. The devices' shares add up in power to the run's total within 0.5 %, and the written density integrates to ngspice's own total within 2 %. The diode input's share at vd equals its own short-circuit noise current, from a .noise of the diode stack alone, times the mirror ratio and the transresistance within 10 % (88.3 against 89.2 uV). The imbalance sigma equals the sum in power of each device's terms from the kit's coefficients (delvto of 3.9 mV·um for sg13_lv_nmos and 2.2 mV·um for sg13_lv_pmos, factuo and the width's spread) within 25 % (12.5 against 13.3 nA), and the load mirror's own current mismatch from those coefficients is 0.19 % (1 sigma).
+tests/detnoise.test holds each figure against a second calculation. The devices' shares add up in power to the run's total within 0.5 %, and the written density integrates to ngspice's own total within 2 %. The diode input's share at vd equals its own short-circuit noise current, from a .noise of the diode stack alone, times the mirror ratio and the transresistance within 10 % (88.3 against 89.2 uV). The detector's own imbalance sigma equals the sum in power of each device's terms from the kit's coefficients (delvto of 3.9 mV·um for sg13_lv_nmos and 2.2 mV·um for sg13_lv_pmos, factuo and the width's spread) within 25 % (9.55 against 10.77 nA in ``tclsh tests/all.tcl detnoise``), and the load mirror's own current mismatch from those coefficients is 0.19 % (1 sigma). Without mismatch, the imbalance fed from wurx_bias equals that of ideal sources at the currents the bias cell delivers within 0.2 nA (6.00 nA at tt, imbalance-fed).
 
 Layout
 ------

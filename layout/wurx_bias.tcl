@@ -1,8 +1,11 @@
 # wurx bias layout
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root design wurx detector.tcl]
-source [file join $root design wurx bias.tcl]
+foreach cell {detector bias} {
+    foreach part {sizes cell} {
+        source [file join $root design wurx $cell $part.tcl]
+    }
+}
 set outdir [file join $root build layout]
 file mkdir $outdir
 

@@ -1,7 +1,9 @@
 # wurx detector layout
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root design wurx detector.tcl]
+foreach part {sizes cell} {
+    source [file join $root design wurx detector $part.tcl]
+}
 set outdir [file join $root build layout]
 file mkdir $outdir
 

@@ -255,10 +255,20 @@ test budget-refuse-temp-missing {a point without temp is refused, naming its cor
 } -returnCodes error -match glob -result {*point sf: temp is missing*}
 
 # Size the trim range and the area
-test budget-trim {the trim range is 4 sigma of the imbalance and the offset over RT, in power} -body {
-    set trim [::wurx::budget::trim_range 20e-9 15e-3 1e6 4]
-    budget_near $trim [expr {4 * sqrt(20e-9 ** 2 + 15e-9 ** 2)}] 1e-12
-} -result 1
+foreach {name mean} {
+    none     0
+    positive 7e-9
+    negative -7e-9
+} {
+    test budget-trim-$name "the trim range is 4 sigma of the imbalance and the offset over RT, in power, and the mean ($name)" -body [list apply {{mean} {
+        set trim [::wurx::budget::trim_range 20e-9 $mean 15e-3 1e6 4]
+        budget_near $trim [expr {4 * 25e-9 + 7e-9 * ($mean != 0)}] 1e-12
+    }} $mean] -result 1
+}
+
+test budget-trim-garbled {a garbled mean is refused} -body {
+    ::wurx::budget::trim_range 20e-9 lots 15e-3 1e6 4
+} -returnCodes error -match glob -result {*imbalance_mean_a is 'lots', not a number*}
 
 test budget-area {2 pF of cap_cmim and 1 MOhm of rppd, plus 20 % wiring} -body {
     set area [::wurx::budget::area {bypass {kind cap value 2e-12} rt {kind rppd value 1e6} pair {kind fixed value 400}}]

@@ -84,22 +84,22 @@ test stale-netlist {a bench refuses a netlist older than the design} -setup {
 
 test stale-bias {a bench refuses a bias file older than the design} -setup {
     set copy [project_copy stale_bias]
-    copy_touch $copy design/wurx/detector.tcl
+    copy_touch $copy design/wurx/detector/cell.tcl
     foreach path [glob -directory $copy/build/netlist *.spice] {
         file mtime $path [expr {[clock seconds] + 200}]
     }
 } -body {
     refused [burlix_run $copy bench wurx_detector_op tt] \
-        {*build/design/detector_bias.tcl is older than design/wurx/detector.tcl*}
+        {*build/design/detector_bias.tcl is older than design/wurx/detector/cell.tcl*}
 } -result {1 1}
 
 foreach command {detbias carrier nqs} {
     test stale-$command "$command refuses a netlist older than the design" -setup {
         set copy [project_copy stale_$command]
-        copy_touch $copy design/wurx/detector_size.tcl
+        copy_touch $copy design/wurx/detector/choice.tcl
     } -body {
         refused [burlix_run $copy $command tt] \
-            {*build/netlist/wurx_detector.spice is older than design/wurx/detector_size.tcl*}
+            {*build/netlist/wurx_detector.spice is older than design/wurx/detector/choice.tcl*}
     } -result {1 1}
 }
 

@@ -15,31 +15,31 @@ proc line_of {folder path text} {
 # Refuse a garbled design by file and line
 test design-garbled {a stray command names its file and line} -setup {
     set copy [project_copy garbled]
-    copy_edit $copy design/wurx/detector.tcl "\nproc ::wurx::detector::cell " "\nthis is not tcl\nproc ::wurx::detector::cell "
-    set line [line_of $copy design/wurx/detector.tcl "this is not tcl"]
+    copy_edit $copy design/wurx/detector/cell.tcl "\nproc ::wurx::detector::cell " "\nthis is not tcl\nproc ::wurx::detector::cell "
+    set line [line_of $copy design/wurx/detector/cell.tcl "this is not tcl"]
 } -body {
     lassign [burlix_run $copy views build/garbled] code output
-    list $code [string match "*design/wurx/detector.tcl:$line: invalid command name \"this\"*" $output] \
+    list $code [string match "*design/wurx/detector/cell.tcl:$line: invalid command name \"this\"*" $output] \
         [file exists $copy/build/garbled]
 } -result {1 1 0}
 
 test design-garbled-namespace {a stray command inside a namespace block names its own line} -setup {
     set copy [project_copy garbled_namespace]
-    copy_edit $copy design/wurx/detector.tcl "    variable bias_file build/design/detector_bias.tcl\n" \
+    copy_edit $copy design/wurx/detector/cell.tcl "    variable bias_file build/design/detector_bias.tcl\n" \
         "    variable bias_file build/design/detector_bias.tcl\n    this is not tcl\n"
-    set line [line_of $copy design/wurx/detector.tcl "this is not tcl"]
+    set line [line_of $copy design/wurx/detector/cell.tcl "this is not tcl"]
 } -body {
     lassign [burlix_run $copy views build/garbled] code output
-    list $code [string match "*design/wurx/detector.tcl:$line: invalid command name \"this\"*" $output]
+    list $code [string match "*design/wurx/detector/cell.tcl:$line: invalid command name \"this\"*" $output]
 } -result {1 1}
 
 test design-brace {a missing close-brace names its file and the line it opens on} -setup {
     set copy [project_copy brace]
-    copy_edit $copy design/wurx/detector.tcl "\nproc ::wurx::detector::op_params {corner} \{" "\nproc ::wurx::detector::op_params {corner} \{\{"
-    set line [line_of $copy design/wurx/detector.tcl "proc ::wurx::detector::op_params"]
+    copy_edit $copy design/wurx/detector/cell.tcl "\nproc ::wurx::detector::op_params {corner} \{" "\nproc ::wurx::detector::op_params {corner} \{\{"
+    set line [line_of $copy design/wurx/detector/cell.tcl "proc ::wurx::detector::op_params"]
 } -body {
     lassign [burlix_run $copy netlist] code output
-    list $code [string match "*design/wurx/detector.tcl:$line: missing close-brace*" $output]
+    list $code [string match "*design/wurx/detector/cell.tcl:$line: missing close-brace*" $output]
 } -result {1 1}
 
 # Refuse sizes that can't be drawn, by name, before anything is written
@@ -54,7 +54,7 @@ foreach {name old new message} {
 } {
     test design-size-$name "a $name size is refused by name and nothing is written" -setup {
         set copy [project_copy size_$name]
-        copy_edit $copy design/wurx/detector.tcl $old $new
+        copy_edit $copy design/wurx/detector/sizes.tcl $old $new
     } -body {
         lassign [burlix_run $copy views build/sized] code output
         list $code [string match $message $output] [file exists $copy/build/sized]
@@ -63,7 +63,7 @@ foreach {name old new message} {
 
 test design-size-choice {a garbled finger width of the study's choice is refused by name} -setup {
     set copy [project_copy size_choice]
-    copy_edit $copy design/wurx/detector_size.tcl "finger_w 0.27" "finger_w -0.27"
+    copy_edit $copy design/wurx/detector/choice.tcl "finger_w 0.27" "finger_w -0.27"
 } -body {
     refused [burlix_run $copy netlist] {*detector size finger_w is '-0.27'*}
 } -result {1 1}

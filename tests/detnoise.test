@@ -196,6 +196,31 @@ foreach {name values message} {
         ::wurx::detector::imbalance_statistics $values] -returnCodes error -match glob -result $message
 }
 
+# Compare the fed imbalance with the cell fed from ideal sources
+#
+# Without mismatch, the detector fed from the bias cell must give the
+# imbalance of the detector fed from ideal sources at the currents that the
+# bias cell delivers, which a swapped or unfed output would break.
+test imbalance-fed {the imbalance fed from wurx_bias equals that of ideal sources at the bias cell's currents within 0.2 nA} -body {
+    set feed [::burlix::read_text build/netlist/wurx_bias.spice]
+    set fed [::wurx::detector::fed_imbalance $header $netlist $feed $sizes [dict get $law vgs] $runs/fed]
+    set found [::wurx::bias::settled_point $header $feed $netlist $runs/fed-bias]
+    set alone [::wurx::detector::cell_imbalance $header $netlist $sizes \
+        [dict create replica [dict get $found irep] load [dict get $found iload]] $runs/fed-alone]
+    set law_fed [::wurx::detector::cell_imbalance $header $netlist $sizes $law $runs/fed-law]
+    puts [format "tests: imbalance %.3f nA fed from wurx_bias, %.3f nA from its currents %.1f and %.1f nA, %.3f nA from the law" \
+        [expr {1e9 * [dict get $fed imbalance]}] [expr {1e9 * [dict get $alone imbalance]}] \
+        [expr {1e9 * [dict get $found irep]}] [expr {1e9 * [dict get $found iload]}] \
+        [expr {1e9 * [dict get $law_fed imbalance]}]]
+    expr {abs([dict get $fed imbalance] - [dict get $alone imbalance]) < 0.2e-9}
+} -result 1
+
+test imbalance-fed-acq {an operating point with acq high is refused} -body {
+    set feed [string map {"XMTN3 acq tb vss" "XMTN3 acq vss vss" "XMTP3 acq tb vdd" "XMTP3 acq vss vdd"} \
+        [::burlix::read_text build/netlist/wurx_bias.spice]]
+    ::wurx::detector::fed_imbalance $header $netlist $feed $sizes [dict get $law vgs] $runs/fed-acq
+} -returnCodes error -match glob -result {*acq is 1.2 V in the imbalance's operating point*}
+
 test mismatch-header {the mismatch header draws the corner's mismatch sections with the seed} -body {
     set text [::burlix::kit::mismatch_header $tt 7]
     list [string match "*mos_tt_mismatch*" $text] [string match "*res_typ_mismatch*" $text] \
@@ -216,9 +241,9 @@ foreach seed {0 -1 x 1.5} {
 test imbalance-pelgrom {sigma over 40 seeds matches the kit's coefficients within 25 %} -body {
     set values {}
     for {set seed 1} {$seed <= 40} {incr seed} {
-        set figures [::wurx::detector::imbalance [::burlix::kit::mismatch_header $tt $seed] $netlist $sizes $law \
+        set figures [::wurx::detector::cell_imbalance [::burlix::kit::mismatch_header $tt $seed] $netlist $sizes $law \
             $runs/imbalance-$seed]
-        lappend values [dict get $figures imbalance_na]
+        lappend values [expr {1e9 * [dict get $figures imbalance]}]
     }
     set simulated [dict get [::wurx::detector::imbalance_statistics $values] sigma]
 

@@ -149,3 +149,21 @@ foreach {name file message} {
         ::burlix::ngspice::read_wrdata [file join $::cases $file] 2] \
         -returnCodes error -match glob -result $message
 }
+
+# Run decks at once
+#
+# The second divider halves the first's top voltage, so figures taken in
+# the wrong order show.
+test run-all-order {decks run at once give their figures in the order given} -body {
+    set first [case_deck divider.cir]
+    set second [string map {"V1 top 0 1.2" "V1 top 0 0.6"} $first]
+    set results [::burlix::ngspice::run_all [list [list $runs/all-first $first {vmid}] \
+        [list $runs/all-second $second {vmid}]]]
+    lmap result $results {format %.3f [dict get $result vmid]}
+} -result {0.300 0.150}
+
+test run-all-failure {a failing deck among good ones is refused by its folder} -body {
+    set good [case_deck divider.cir]
+    ::burlix::ngspice::run_all [list [list $runs/all-good $good {vmid}] \
+        [list $runs/all-bad [case_deck unknown_model.cir] {vmid}] [list $runs/all-late $good {vmid}]]
+} -returnCodes error -match glob -result {*ngspice failed in build/tests/runs/all-bad*}

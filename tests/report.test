@@ -34,8 +34,11 @@ proc report_runs {name {detector ""} {bias ""}} {
                 {replica_steps 0.3 supply_ua 0.45 irep_na 700 iload_na 350 ith_na 57}
         }
     }
-    for {set seed 1} {$seed <= 40} {incr seed} {
-        report_log $runs imbalance tt_sample_$seed wurx_detector $detector [list imbalance_na [expr {$seed % 2 ? $seed : -$seed}]]
+    foreach corner {tt ss_cold} scale {1 2} {
+        for {set seed 1} {$seed <= 40} {incr seed} {
+            report_log $runs imbalance ${corner}_sample_$seed wurx_detector $detector \
+                [list imbalance_na [expr {$scale * ($seed % 2 ? $seed : -$seed)}]]
+        }
     }
     return $runs
 }
@@ -52,7 +55,8 @@ test report-complete {a whole run gives the tables and a measured file that the 
     set folder [report_make [report_runs complete]]
     set measured [::wurx::size::measured [file join $folder detector_measured.tcl] $report_corners]
     set imbalance [::burlix::read_text [file join $folder detector_imbalance.rst]]
-    list [dict get $measured tt] [dict get $measured fs] [string match "*- 40\n     - -0.50 nA\n     - 23.82 nA\n     - -40.00 nA*" $imbalance] \
+    list [dict get $measured tt] [dict get $measured fs] \
+        [string match "*- tt\n     - 40\n     - -0.50 nA\n     - 23.82 nA\n     - -40.00 nA\n*- ss_cold\n     - 40\n     - -1.00 nA\n     - 47.64 nA\n     - -80.00 nA*" $imbalance] \
         [llength [regexp -all -inline {\* - \S+_temp_} [::burlix::read_text [file join $folder bias_signoff.rst]]]]
 } -result {{step_na 1.1 steps_off 0.1} {step_na 1.5 steps_off 0.5} 1 15}
 
@@ -61,6 +65,7 @@ foreach {name remove message} {
     detbias-corner  {detbias/fs}                  {*holds no detbias run at fs (1 of 5 missing*}
     imbalance-three {imbalance/tt_sample_[4-9]* imbalance/tt_sample_[1-4]?} {*holds no imbalance run at tt_sample_4, tt_sample_5,*tt_sample_40 (37 of 40 missing*}
     imbalance-last  {imbalance/tt_sample_40}      {*holds no imbalance run at tt_sample_40 (1 of 40 missing*}
+    imbalance-cold  {imbalance/ss_cold_sample_1?} {*holds no imbalance run at ss_cold_sample_10, ss_cold_sample_11,*ss_cold_sample_19 (10 of 40 missing*}
     bias-points     {biasstart/[fs]* biasstart/tt_temp_-40} {*holds no biasstart run at tt_temp_-40, ss_cold_temp_-40, ss_cold_temp_27,*fs_temp_85 (13 of 15 missing*}
     biascur-point   {biascur/tt_temp_85}          {*holds no biascur run at tt_temp_85 (1 of 15 missing*}
 } {
@@ -137,7 +142,7 @@ test report-changed-cell {a run made before the netlist changed is refused by bi
 
 foreach {name path old new} {
     layout   layout/wurx_detector.tcl      "# " "#  "
-    settings design/wurx/detector.tcl      "variable carrier 1e9" "variable carrier 2e9"
+    settings design/wurx/detector/benches.tcl "variable carrier 1e9" "variable carrier 2e9"
 } {
     test report-digest-covers-$name "the detector's digest moves with its $name" -setup {
         set copy [project_copy digest_$name]

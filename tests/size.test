@@ -40,15 +40,15 @@ test size-missing-table {a missing table is refused by name and design/ is left 
 
 test size-missing-figures {a missing file of detbias figures is refused} -setup {
     set copy [size_copy figures]
-    file delete $copy/design/wurx/detector_measured.tcl
+    file delete $copy/design/wurx/detector/measured.tcl
 } -body {
-    refused [burlix_run $copy size] {*detector_measured.tcl is missing*report-signoff*}
+    refused [burlix_run $copy size] {*detector/measured.tcl is missing*report-signoff*}
 } -result {1 1}
 
 test size-missing-corner {figures without a corner's detbias step are refused by corner} -setup {
     set copy [size_copy corner]
-    set text [::burlix::read_text $copy/design/wurx/detector_measured.tcl]
-    ::burlix::write_text $copy/design/wurx/detector_measured.tcl [regsub -line {^\s*fs \{.*\}$} $text {}]
+    set text [::burlix::read_text $copy/design/wurx/detector/measured.tcl]
+    ::burlix::write_text $copy/design/wurx/detector/measured.tcl [regsub -line {^\s*fs \{.*\}$} $text {}]
     refresh_built $copy
     set before [chain_text $copy]
 } -body {
@@ -58,8 +58,8 @@ test size-missing-corner {figures without a corner's detbias step are refused by
 
 test size-garbled-figure {a garbled detbias step is refused} -setup {
     set copy [size_copy garbled_figure]
-    set text [::burlix::read_text $copy/design/wurx/detector_measured.tcl]
-    ::burlix::write_text $copy/design/wurx/detector_measured.tcl [regsub -line {(^\s*tt \{step_na )\S+} $text {\1lots}]
+    set text [::burlix::read_text $copy/design/wurx/detector/measured.tcl]
+    ::burlix::write_text $copy/design/wurx/detector/measured.tcl [regsub -line {(^\s*tt \{step_na )\S+} $text {\1lots}]
     refresh_built $copy
 } -body {
     refused [burlix_run $copy size] {*detbias step at tt as 'lots', not a positive number*}

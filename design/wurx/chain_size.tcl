@@ -11,8 +11,8 @@ namespace eval ::wurx::chain {
         loop_tau_s 20e-6
         threshold_ratio 0.5
         trim_range_a 6e-08
-        noise_limit_uv {tt 218.2 ss_cold 248.7 ff_hot 189.9 sf 211.0 fs 225.0}
-        imbalance_limit_na 14.9
+        noise_limit_uv {tt 218.1 ss_cold 248.7 ff_hot 189.9 sf 210.9 fs 225.0}
+        imbalance_limit_na 14.5
         area_estimate_um2 15602
     }
 }

@@ -1,9 +1,13 @@
 # wurx chain sizing
 
 namespace eval ::wurx::size {
-    variable measured design/wurx/detector_measured.tcl
+    variable measured design/wurx/detector/measured.tcl
     variable written design/wurx/chain_size.tcl
     variable temperatures {-40 27 85}
+
+    # Draw the imbalance where the detector_imbalance row runs, because its
+    # spread is largest at ss_cold
+    variable imbalance_corners {tt ss_cold}
 
     # Plan the cells not built yet
     #
@@ -131,32 +135,36 @@ proc ::wurx::size::at_temperature {corner temp} {
 #
 # Take the step at each corner from detbias on the extracted cell, and move
 # it to the other temperatures in proportion to the rectified current that
-# the noise bench measures on the schematic.
+# the noise bench measures on the schematic. Measure the points one process
+# per core.
 proc ::wurx::size::cell_points {design netlist measured folder} {
     variable temperatures
     variable plan
     set sizes $::wurx::detector::sizes
-    set text [::burlix::read_text $netlist]
-    set points {}
-    foreach corner [::burlix::kit::corners [dict get $design limits]] {
+    set limits [dict get $design limits]
+    set calls {}
+    set keys {}
+    foreach corner [::burlix::kit::corners $limits] {
         set name [dict get $corner name]
-        set own [dict get $corner temp]
-        set benches {}
-        foreach temp [lsort -unique -real [concat $temperatures $own]] {
-            set shifted [at_temperature $corner $temp]
-            puts "burlix: size measures wurx_detector at $name, $temp degC"
-            set law [dict get [::wurx::detector::bias_law $sizes [list $shifted] $folder/law] \
-                [dict get $shifted name]]
-            set noise [::wurx::detector::cell_noise [::burlix::kit::header $shifted] $text $sizes $law \
-                $folder/noise-$name-$temp]
-            set carried [::wurx::detector::cell_rectified [::burlix::kit::header $shifted] $text $law \
-                $::wurx::detector::carrier $::wurx::detector::points 3 10 $folder/step-$name-$temp]
-            dict set benches $temp [dict create law $law noise $noise rectified [dict get $carried rectified]]
+        foreach temp [lsort -unique -real [concat $temperatures [dict get $corner temp]]] {
+            lappend calls [list ::wurx::size::cell_bench $limits $name $temp $netlist $folder/$name-$temp]
+            lappend keys [list $name $temp]
         }
-        set reference [dict get $benches $own rectified]
+    }
+    puts "burlix: size measures wurx_detector at [llength $calls] corners and temperatures"
+    set benches {}
+    foreach key $keys result [::burlix::parallel::map $calls $folder/calls] {
+        dict set benches {*}$key $result
+    }
+
+    # Scale each corner's step
+    set points {}
+    foreach corner [::burlix::kit::corners $limits] {
+        set name [dict get $corner name]
+        set reference [dict get $benches $name [dict get $corner temp] rectified]
         set step [expr {1e-9 * [dict get $measured $name step_na]}]
         foreach temp $temperatures {
-            set bench [dict get $benches $temp]
+            set bench [dict get $benches $name $temp]
             set law [dict get $bench law]
             set noise [dict get $bench noise]
             set currents [dict merge [dict create detector [expr {[dict get $law detector]
@@ -170,6 +178,43 @@ proc ::wurx::size::cell_points {design netlist measured folder} {
         }
     }
     return $points
+}
+
+# Measure the cell at one corner and temperature
+proc ::wurx::size::cell_bench {limits corner_name temp netlist folder} {
+    set sizes $::wurx::detector::sizes
+    set shifted [at_temperature [::burlix::kit::corner [::burlix::kit::corners $limits] $corner_name] $temp]
+    set header [::burlix::kit::header $shifted]
+    set text [::burlix::read_text $netlist]
+    set law [dict get [::wurx::detector::bias_law $sizes [list $shifted] $folder/law] [dict get $shifted name]]
+    set noise [::wurx::detector::cell_noise $header $text $sizes $law $folder/noise]
+    set carried [::wurx::detector::cell_rectified $header $text $law \
+        $::wurx::detector::carrier $::wurx::detector::points 3 10 $folder/step]
+    return [dict create law $law noise [dict remove $noise contributions] rectified [dict get $carried rectified]]
+}
+
+# Measure the detector's own imbalance at a corner
+#
+# Feed the replica and the load from ideal sources, so that the budget
+# holds the detector cell's own mismatch. The detector_imbalance row feeds
+# the cell from wurx_bias and holds both cells' mismatch. Draw the samples
+# one process per core.
+proc ::wurx::size::imbalance {design netlist corner_name folder} {
+    set calls {}
+    for {set seed 1} {$seed <= $::wurx::detector::seeds} {incr seed} {
+        lappend calls [list ::wurx::size::imbalance_sample [dict get $design limits] $corner_name $seed \
+            $netlist $folder/seed-$seed]
+    }
+    puts "burlix: size draws [llength $calls] mismatch samples of wurx_detector at $corner_name"
+    set values [::burlix::parallel::map $calls $folder/calls]
+    return [::wurx::detector::imbalance_statistics $values]
+}
+
+proc ::wurx::size::imbalance_sample {limits corner_name seed netlist folder} {
+    set corner [::burlix::kit::corner [::burlix::kit::corners $limits] $corner_name]
+    set figures [::wurx::detector::cell_imbalance [::burlix::kit::mismatch_header $corner $seed] \
+        [::burlix::read_text $netlist] $::wurx::detector::sizes [::wurx::detector::bias $corner_name] $folder]
+    return [dict get $figures imbalance]
 }
 
 # Read a Pelgrom coefficient from the kit
@@ -321,6 +366,7 @@ proc ::wurx::size::run {design options} {
     variable measured
     variable written
     variable plan
+    variable imbalance_corners
     set netlist build/netlist/wurx_detector.spice
     ::burlix::design::fresh $netlist "make views rebuilds the schematic netlist"
     set corners [::burlix::kit::corners [dict get $design limits]]
@@ -335,16 +381,11 @@ proc ::wurx::size::run {design options} {
     set offset_sigma [expr {hypot([pair_sigma nmos [dict get $plan canceller_pair_um2]],
         [pair_sigma pmos [dict get $plan comparator_pair_um2]])}]
 
-    # Measure the imbalance
-    set tt [::burlix::kit::corner $corners tt]
-    set values {}
-    for {set seed 1} {$seed <= $::wurx::detector::seeds} {incr seed} {
-        set result [::wurx::detector::imbalance [::burlix::kit::mismatch_header $tt $seed] \
-            [::burlix::read_text $netlist] $::wurx::detector::sizes [::wurx::detector::bias tt] \
-            $folder/imbalance-$seed]
-        lappend values [expr {1e-9 * [dict get $result imbalance_na]}]
+    # Measure the detector's own imbalance
+    set imbalances {}
+    foreach name $imbalance_corners {
+        dict set imbalances $name [imbalance $design $netlist $name $folder/imbalance-$name]
     }
-    set imbalance [::wurx::detector::imbalance_statistics $values]
 
     # Search the chain
     set best [search $points $offset_sigma $stage]
@@ -353,12 +394,27 @@ proc ::wurx::size::run {design options} {
     set verdict [::wurx::budget::judge $results [dict get $knobs target_k]]
 
     # Find the trim range and the row limits
+    #
+    # Take the corner that needs the most trim, and the least sigma that the
+    # planned range allows beside each corner's mean.
     set transresistance [dict get [lindex $points 0] transresistance]
-    set trim [::wurx::budget::trim_range [dict get $imbalance sigma] \
-        [pair_sigma nmos [dict get $plan amp_pair_um2]] $transresistance [dict get $plan offset_sigmas]]
-    set chain_current [expr {[pair_sigma nmos [dict get $plan amp_pair_um2]] / $transresistance}]
-    set imbalance_limit [expr {sqrt(max(0, ([dict get $plan trim_range_a] / [dict get $plan offset_sigmas]) ** 2
-        - $chain_current ** 2))}]
+    set chain_offset [pair_sigma nmos [dict get $plan amp_pair_um2]]
+    set chain_current [expr {$chain_offset / $transresistance}]
+    set sigmas [dict get $plan offset_sigmas]
+    set range [dict get $plan trim_range_a]
+    set trim ""
+    set imbalance_limit ""
+    dict for {name statistics} $imbalances {
+        set need [::wurx::budget::trim_range [dict get $statistics sigma] [dict get $statistics mean] \
+            $chain_offset $transresistance $sigmas]
+        if {$trim eq "" || $need > $trim} {
+            set trim $need
+            set trim_corner $name
+        }
+        set allowed [expr {sqrt(max(0, (($range - abs([dict get $statistics mean])) / $sigmas) ** 2
+            - $chain_current ** 2))}]
+        if {$imbalance_limit eq "" || $allowed < $imbalance_limit} { set imbalance_limit $allowed }
+    }
     set noise_limits [noise_limits $points $knobs $corners]
 
     # Estimate the area
@@ -390,9 +446,13 @@ proc ::wurx::size::run {design options} {
     puts [format "burlix: chain of %g dB, %d poles at %g Hz, loop time constant %g s" \
         [dict get $knobs gain_db] [dict get $knobs chain_poles] [dict get $knobs chain_pole_hz] \
         [dict get $knobs loop_tau_s]]
-    puts [format "burlix: imbalance %.1f nA sigma over %d seeds, trim range %.1f nA (4 sigma), planned %.0f nA" \
-        [expr {1e9 * [dict get $imbalance sigma]}] [dict get $imbalance samples] [expr {1e9 * $trim}] \
-        [expr {1e9 * [dict get $plan trim_range_a]}]]
+    dict for {name statistics} $imbalances {
+        puts [format "burlix: detector imbalance at %s: mean %.1f nA, sigma %.1f nA over %d seeds" $name \
+            [expr {1e9 * [dict get $statistics mean]}] [expr {1e9 * [dict get $statistics sigma]}] \
+            [dict get $statistics samples]]
+    }
+    puts [format "burlix: trim range %.1f nA (4 sigma and the mean) at %s, planned %.0f nA" \
+        [expr {1e9 * $trim}] $trim_corner [expr {1e9 * $range}]]
     dict for {name limit} $noise_limits {
         puts [format "burlix: detector noise at %s: %.1f uV now, %.1f uV allowed" $name \
             [own_noise $points $corners $name] $limit]
@@ -405,15 +465,15 @@ proc ::wurx::size::run {design options} {
     if {[llength [dict get $verdict refused]]} {
         error "burlix: the budget does not close:\n  [join [dict get $verdict refused] "\n  "]"
     }
-    if {$trim > [dict get $plan trim_range_a]} {
-        error [format "burlix: the imbalance needs %.1f nA of trim, beyond the planned %.0f nA" \
-            [expr {1e9 * $trim}] [expr {1e9 * [dict get $plan trim_range_a]}]]
+    if {$trim > $range} {
+        error [format "burlix: the imbalance needs %.1f nA of trim at %s, beyond the planned %.0f nA" \
+            [expr {1e9 * $trim}] $trim_corner [expr {1e9 * $range}]]
     }
 
     # Size the bias cell
     set bias [::wurx::bias::size_cell $design $points $results $plan $folder/bias]
     ::wurx::bias::write_table build/doc/bias_size.rst $bias
-    keep $::wurx::bias::written build/size/bias_size.tcl [::wurx::bias::size_text $bias]
+    keep $::wurx::bias::written build/size/bias_choice.tcl [::wurx::bias::size_text $bias]
 
     # Write the chain's sizes
     set lines [list "# wurx chain size" "#" \

@@ -4,8 +4,12 @@ namespace eval ::wurx {
     variable limits signoff/wurx.limits.toml
 }
 
-source [file join [file dirname [info script]] detector.tcl]
-source [file join [file dirname [info script]] bias.tcl]
+# Read each cell's sizes, cell, benches and study
+foreach cell {detector bias} {
+    foreach part {sizes cell benches study} {
+        source [file join [file dirname [info script]] $cell $part.tcl]
+    }
+}
 source [file join [file dirname [info script]] budget.tcl]
 source [file join [file dirname [info script]] size.tcl]
 
@@ -49,6 +53,13 @@ proc ::wurx::run_report_signoff {design options} {
     if {$runs eq ""} { set runs build/signoff/wurx }
     detector::report_signoff $design $runs $folder
     bias::report_signoff $design $runs $folder
+}
+
+# Read another cell's schematic netlist for a bench
+proc ::wurx::schematic {cell} {
+    set path build/netlist/$cell.spice
+    ::burlix::design::fresh $path "make views rebuilds the schematic netlist"
+    return [::burlix::read_text $path]
 }
 
 # Fingerprint what a cell's sign-off figures depend on

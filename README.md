@@ -15,7 +15,7 @@ You need the tools in the table below on your PATH and `PDK_ROOT` pointing at th
 | `make tables` | sweeps both devices at every corner into build/tables, one ngspice process per core |
 | `make study` | runs the detector study and the cell study at tt into build/study |
 | `make save-study` | copies the studies' choice, tables and plot over the committed ones |
-| `make size` | sizes the chain from the detector's measured figures and then the bias cell, writes design/wurx/chain_size.tcl, design/wurx/bias_size.tcl and the tables build/doc/budget.rst and build/doc/bias_size.rst |
+| `make size` | sizes the chain from the detector's measured figures and then the bias cell, writes design/wurx/chain_size.tcl, design/wurx/bias/choice.tcl and the tables build/doc/budget.rst and build/doc/bias_size.rst |
 | `make cace-install` | installs CACE into a venv of /usr/bin/python3 under build/ and checks that `cace --version` runs |
 | `make datasheet` | runs the detector's and the bias cell's CACE datasheets at every corner (see cace/README.md) |
 | `make report` | writes the document tables of the plain path into build/doc |
@@ -37,7 +37,20 @@ The time below is from a clean clone held to two cores of one machine with `task
 
 ## Design flow
 
-burlix/ is the tool, which serves any design: the kit, the ngspice runner, the device tables and their lookups, the d2Id/dVg2 peak finder, shared measurements, the xschem writer and the CACE runner. design/wurx/ is the receiver. design/wurx/wurx.tcl ties its cells to the specification, and each cell has a file of its own with its sizes, its cell builder and its benches, so far design/wurx/detector.tcl and design/wurx/bias.tcl. design/wurx/detector_size.tcl holds the detector studies' choice of finger, load mirror and replica, and `make views` derives the detector's bias at every corner into build/design/detector_bias.tcl. design/wurx/budget.tcl holds the sensitivity budget and design/wurx/size.tcl the chain sizing, which reads the detector's sign-off figures from design/wurx/detector_measured.tcl and writes design/wurx/chain_size.tcl, and then sizes the bias cell into design/wurx/bias_size.tcl.
+burlix/ is the tool, which serves any design: the kit, the ngspice runner, the parallel runner, the device tables and their lookups, the d2Id/dVg2 peak finder, shared measurements, the xschem writer and the CACE runner. design/wurx/ is the receiver. design/wurx/wurx.tcl ties its cells to the specification, design/wurx/budget.tcl holds the sensitivity budget and design/wurx/size.tcl the chain sizing. Each cell has a folder of its own, so far design/wurx/detector/ and design/wurx/bias/, with the files in the table below. `make views` derives the detector's bias at every corner into build/design/detector_bias.tcl.
+
+| File of a cell's folder | Contents |
+|---|---|
+| sizes.tcl | the fixed sizes and their kinds, merged with choice.tcl |
+| choice.tcl | the sizes that a study or the sizing chose, generated and committed |
+| cell.tcl | the cell builder and its operating-point testbench |
+| benches.tcl | the bench settings, the benches and their commands, and the sign-off report |
+| study.tcl | the study that chooses the cell's sizes |
+| measured.tcl | the detector's sign-off figures that the sizing reads, generated and committed |
+
+The detector studies write design/wurx/detector/choice.tcl. The chain sizing reads the detector's sign-off figures from design/wurx/detector/measured.tcl, writes design/wurx/chain_size.tcl, and then sizes the bias cell into design/wurx/bias/choice.tcl.
+
+`make study` and `make size` run their independent points one process per core, and the detbias search runs its five gate biases at once. `BURLIX_CORES=N` sets the number of processes where `nproc` would not suit.
 
 Burlix checks every size of the design before it writes anything, and refuses a missing, zero, negative or non-numeric size by its name. An error in a design file names the file and, where Tcl gives it, the line.
 
@@ -49,9 +62,9 @@ Sign-off runs the detector's own benches through `bin/burlix detbias`, `bin/burl
 
 The leaf-cell layouts are drawn by the Magic Tcl scripts in layout/ with the kit's device generators. Magic leaves the EXTBlock layer (111/0) out of its GDS, so layout/extblock.py adds it over every rppd body of the cells that hold resistors before sign-off reads the file.
 
-The document tables of figures in doc/tables are generated. `bin/burlix report` writes the bias law and the operating point from plain-path runs, and sign-off holds them equal to a fresh run. `bin/burlix report-signoff` writes the detector's and the bias cell's sign-off figures from the bench logs of the last `signoff run`, and design/wurx/detector_measured.tcl for the chain sizing.
+The document tables of figures in doc/tables are generated. `bin/burlix report` writes the bias law and the operating point from plain-path runs, and sign-off holds them equal to a fresh run. `bin/burlix report-signoff` writes the detector's and the bias cell's sign-off figures from the bench logs of the last `signoff run`, and the measured file for the chain sizing, which `make save-docs` copies to design/wurx/detector/measured.tcl.
 
-Every cell bench prints its cell's digest in its log, a fingerprint of what its figures depend on: the schematic netlists that it reads, the detector's bias law, the cell's layout scripts and the bench settings. `bin/burlix report-signoff` refuses a run that lacks a corner, a temperature or one of the 40 mismatch samples of a bench, and names the missing ones. It also refuses logs of one bench that give two digests, or a digest other than the cell's files give now, so a run made before a change of the cell is never reported. design/wurx/detector_measured.tcl carries the digest of its logs, and the sizing reads the file as data and refuses it once the digest has changed, so after a change of the detector you run sign-off and `make save-docs` again.
+Every cell bench prints its cell's digest in its log, a fingerprint of what its figures depend on: the schematic netlists that it reads, the detector's bias law, the cell's layout scripts and the bench settings. `bin/burlix report-signoff` refuses a run that lacks a corner, a temperature or one of the 40 mismatch samples of a bench, and names the missing ones. It also refuses logs of one bench that give two digests, or a digest other than the cell's files give now, so a run made before a change of the cell is never reported. design/wurx/detector/measured.tcl carries the digest of its logs, and the sizing reads the file as data and refuses it once the digest has changed, so after a change of the detector you run sign-off and `make save-docs` again.
 
 ## Sign-off
 

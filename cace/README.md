@@ -31,7 +31,7 @@ The run writes its testbench to build/cace/templates and its results to build/ca
 
 ## Detector parameters
 
-The checked results are ratios and offsets, not currents and voltages, so the limits stay valid when the detector study re-sizes the cell. The runner takes the finger ratio and the load ratio from design/wurx/detector.tcl. The currents and voltages themselves are reported with their typical value.
+The checked results are ratios and offsets, not currents and voltages, so the limits stay valid when the detector study re-sizes the cell. The runner takes the finger ratio and the load ratio from the detector's sizes in design/wurx/detector/. The currents and voltages themselves are reported with their typical value.
 
 | Parameter | Result | Limits | Reason |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The checked results are ratios and offsets, not currents and voltages, so the li
 
 ## Bias parameters
 
-The testbench holds every output port at a typical node voltage (the replica's port at its gate voltage at tt), so that each output is read alone. Every output is mirrored from one reference, so the outputs follow it over process and temperature, and each error is taken against its target current in design/wurx/bias_size.tcl. That file is written by `make size`, so the limits stay valid when the cell is re-sized.
+The testbench holds every output port at a typical node voltage (the replica's port at its gate voltage at tt), so that each output is read alone. Every output is mirrored from one reference, so the outputs follow it over process and temperature, and each error is taken against its target current in design/wurx/bias/choice.tcl. That file is written by `make size`, so the limits stay valid when the cell is re-sized.
 
 | Parameter | Result | Limits |
 |---|---|---|
