@@ -1,19 +1,18 @@
 * Bias operating point
-* Settle from a supply ramp with a transient past the timer, because from rest gmin and source stepping failed at ss_cold
-* Give every node 10 fF, as the start-up bench does, because with 1 fF the time step collapsed at ga at sf
-.options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14
+* Start near the running state and go straight to gmin stepping, as the currents bench does, because from rest gmin and source stepping failed at ss_cold
+.nodeset v(x1.pg)=0.7 v(x1.gs)=0.9 v(x1.ga)=0.3 v(x1.su)=0 v(x1.tc)=1.2 v(x1.gn)=0.4
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 noopiter
 .control
-tran 0.2u 200u 0 1u
-let last = length(time) - 1
-let irep_ua = 1e6 * i(vrep)[last]
-let iload_ua = -1e6 * i(vload)[last]
-let ith_ua = -1e6 * i(vth)[last]
-let iamp1_ua = -1e6 * i(vamp1)[last]
-let iamp2_ua = -1e6 * i(vamp2)[last]
-let icomp_ua = -1e6 * i(vcomp)[last]
-let icanc_ua = -1e6 * i(vcanc)[last]
-let idd_ua = -1e6 * i(vdd)[last]
-let acq_v = v(acq)[last]
+op
+let irep_ua = 1e6 * i(vrep)
+let iload_ua = -1e6 * i(vload)
+let ith_ua = -1e6 * i(vth)
+let iamp1_ua = -1e6 * i(vamp1)
+let iamp2_ua = -1e6 * i(vamp2)
+let icomp_ua = -1e6 * i(vcomp)
+let icanc_ua = -1e6 * i(vcanc)
+let idd_ua = -1e6 * i(vdd)
+let acq_v = v(acq)
 echo irep_ua = $&irep_ua
 echo iload_ua = $&iload_ua
 echo ith_ua = $&ith_ua

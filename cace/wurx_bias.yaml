@@ -68,42 +68,20 @@ default_conditions:
     typical: 1.2
 
 parameters:
-  replica_current:
-    display: Replica current
-    description: Current sourced from irep into the detector's replica, which sets the detector's bias law
+  detector_feed:
+    display: Detector feed
+    description: Currents that set the detector's bias law and the comparator's threshold, with acq at the operating point, after the start-up timer has expired
     spec:
       irep:
         display: Replica current
         unit: uA
         typical:
           value: any
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  load_current:
-    display: Load current
-    description: Current sunk at iload from the detector's load diode
-    spec:
       iload:
         display: Load current
         unit: uA
         typical:
           value: any
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  threshold_current:
-    display: Threshold current
-    description: Current sunk at ith through the comparator's threshold resistor
-    spec:
       ith:
         display: Threshold current
         unit: uA
@@ -116,6 +94,11 @@ parameters:
           value: -20
         maximum:
           value: 20
+      acq:
+        display: Acquisition output
+        unit: V
+        maximum:
+          value: 0.1
     tool:
       ngspice:
         template: wurx_bias_op.sch
@@ -123,9 +106,9 @@ parameters:
         suffix: .data
         variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
 
-  amp1_current:
-    display: First stage current
-    description: Tail current of the first gain stage, sunk at iamp1
+  block_biases:
+    display: Block biases
+    description: Tail currents of the gain stages, the comparator and the canceller, and the current that the cell adds to the receiver's bias budget, which is its supply current less irep plus ith
     spec:
       iamp1:
         display: First stage current
@@ -139,17 +122,6 @@ parameters:
           value: -20
         maximum:
           value: 20
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  amp2_current:
-    display: Second stage current
-    description: Tail current of the second gain stage, sunk at iamp2
-    spec:
       iamp2:
         display: Second stage current
         unit: uA
@@ -162,17 +134,6 @@ parameters:
           value: -20
         maximum:
           value: 20
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  comparator_current:
-    display: Comparator current
-    description: Bias current of the comparator, sunk at icomp
-    spec:
       icomp:
         display: Comparator current
         unit: uA
@@ -185,17 +146,6 @@ parameters:
           value: -20
         maximum:
           value: 20
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  canceller_current:
-    display: Canceller current
-    description: Bias current of the offset canceller, sunk at icanc
-    spec:
       icanc:
         display: Canceller current
         unit: uA
@@ -208,38 +158,11 @@ parameters:
           value: -20
         maximum:
           value: 20
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  supply_current:
-    display: Supply current
-    description: Current that the cell adds to the receiver's bias budget, which is its supply current less irep plus ith
-    spec:
       supply:
         display: Own supply current
         unit: uA
         maximum:
           value: 0.6
-    tool:
-      ngspice:
-        template: wurx_bias_op.sch
-        format: ascii
-        suffix: .data
-        variables: [irep, iload, supply, acq, ith, ith_error, iamp1, iamp1_error, iamp2, iamp2_error, icomp, icomp_error, icanc, icanc_error]
-
-  acquisition:
-    display: Acquisition
-    description: Voltage at acq at the operating point, after the start-up timer has expired
-    spec:
-      acq:
-        display: Acquisition output
-        unit: V
-        maximum:
-          value: 0.1
     tool:
       ngspice:
         template: wurx_bias_op.sch

@@ -229,7 +229,7 @@ The same review found these faults in Burlix, each with a failing case.
      - CACE's venv is made from /usr/bin/python3, which the Makefile names, .ci/run installs Debian's python3-venv and python3-tk for it, and the install runs ``cace --version``, which imports the Tk backend, and fails when that fails.
      - ``make cace-install`` in every run of .ci/run, before the datasheets.
    * - The bias cell's CACE datasheet failed at sf, because its settling transient collapsed at node ga with 1 fF on every node. CI had run only the detector's datasheet, so the failure did not show.
-     - The datasheet's control script gives every node 10 fF, as the start-up bench does, and .ci/run runs ``make datasheet``, which runs both datasheets.
+     - The datasheet's testbench solves the operating point near the running state, as the currents bench does, and .ci/run runs ``make datasheet``, which runs both datasheets.
      - ``make datasheet`` in .ci/run.
    * - An error from a bench log did not name the log. ``--netlist`` given a folder gave a Tcl error, and a missing netlist given by the user was said to be rebuilt by ``make views``.
      - The log reader names the log in every refusal. A folder or a missing file given to ``--netlist`` is refused by name.

@@ -97,7 +97,7 @@ Sign-off runs four benches on the extracted cell, and you can run each on the sc
      - an operating point started near the running state
      - each output current and its error against the law or the plan, the replica's error in steps, the cell's own supply current
    * - biasline
-     - the cell settled for 200 us from a 10 us supply ramp at 1.0, 1.2 and 1.3 V
+     - operating points started near the running state at 1.0, 1.2 and 1.3 V
      - the largest change of an output at 1.0 and at 1.3 V from its value at 1.2 V
    * - biasstart
      - a 10 us supply ramp from the zero-current state to 180 us
@@ -106,7 +106,7 @@ Sign-off runs four benches on the extracted cell, and you can run each on the sc
      - one mismatch sample, as an operating point started near the running state
      - each output current, the replica's error in steps
 
-The currents and mismatch benches start their operating points near the running state, because from rest gmin and source stepping failed at ss_cold, and the start-up bench proves that the cell leaves rest. The sizing and the supply bench settle the cell from a supply ramp over 200 us instead, past the timer's window, because the timer's first inverter draws current while its input crosses the threshold. The start-up figures are read before the window ends, because the edge of acq couples into the outputs for a few nanoseconds. Under sign-off the mismatch bench runs one sample a run, and on the plain path it draws the seeds 1 to 40 and prints the mean and sigma of each figure.
+The currents, supply and mismatch benches start their operating points near the running state and go straight to gmin stepping, because from rest gmin and source stepping failed at ss_cold, and the start-up bench proves that the cell leaves rest. The supply bench first settled the cell for 200 us from a ramp, which read the outputs inside the timer's dip after the window and cost 213 s of CPU on the extracted cell at tt against 26 s. On the extracted cell at tt its operating points give a change of 12.1 % at 1.0 V, against 11.9 % from the transient. The sizing still settles the cell from a supply ramp over 200 us, past the timer's window, because the timer's first inverter draws current while its input crosses the threshold. The start-up figures are read before the window ends, because the edge of acq couples into the outputs for a few nanoseconds. Under sign-off the mismatch bench runs one sample a run, and on the plain path it draws the seeds 1 to 40 and prints the mean and sigma of each figure.
 
 Rows
 ----
@@ -156,7 +156,7 @@ tests/bias.test holds the start-up figures against ramps of known settling, wind
 Datasheet
 ---------
 
-cace/wurx_bias.yaml is the cell's CACE datasheet, and ``make datasheet`` runs it with the detector's at every corner (cace/README.md). Its testbench, bench/wurx_bias_op.sch with bench/wurx_bias_op.ctl, holds each output at a typical node voltage and reads each current, the cell's own supply current and acq after 200 us. The settling transient gives every node 10 fF, because with 1 fF its time step collapsed at ga at sf. tests/datasheet.test checks that the datasheet runs the testbench at every corner, and .ci/run runs the datasheet itself.
+cace/wurx_bias.yaml is the cell's CACE datasheet, and ``make datasheet`` runs it with the detector's at every corner (cace/README.md). Its testbench, bench/wurx_bias_op.sch with bench/wurx_bias_op.ctl, holds each output at a typical node voltage and reads each current, the cell's own supply current and acq at the operating point, started near the running state as in the currents bench. A settling transient of 200 us first stood in its place, which collapsed its time step at ga at sf with 1 fF on every node, and with 10 fF made ``make datasheet`` take 473 s on two cores, most of it in the 45 runs that CACE makes, one for each parameter at each corner. tests/datasheet.test checks that the datasheet runs the testbench at every corner, and .ci/run runs the datasheet itself.
 
 Layout
 ------

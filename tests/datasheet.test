@@ -117,10 +117,10 @@ test load-project {the project datasheet has four parameters at the five corners
     list [dict keys [dict get $sheet parameters]] [::burlix::datasheet::corners $sheet]
 } -result {{detector_current load_current gate_bias drain_voltage} {tt ss_cold ff_hot sf fs}}
 
-test load-bias {the bias datasheet has nine parameters at the five corners} -body {
+test load-bias {the bias datasheet has two parameters at the five corners} -body {
     set bias [::burlix::datasheet::load cace/wurx_bias.yaml]
     list [dict keys [dict get $bias parameters]] [::burlix::datasheet::corners $bias]
-} -result {{replica_current load_current threshold_current amp1_current amp2_current comparator_current canceller_current supply_current acquisition} {tt ss_cold ff_hot sf fs}}
+} -result {{detector_feed block_biases} {tt ss_cold ff_hot sf fs}}
 
 test load-bias-variables {every variable of the bias datasheet is a result of its bench} -body {
     set bias [::burlix::datasheet::load cace/wurx_bias.yaml]

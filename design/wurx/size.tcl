@@ -381,17 +381,42 @@ proc ::wurx::size::run {design options} {
     set offset_sigma [expr {hypot([pair_sigma nmos [dict get $plan canceller_pair_um2]],
         [pair_sigma pmos [dict get $plan comparator_pair_um2]])}]
 
-    # Measure the detector's own imbalance
-    set imbalances {}
-    foreach name $imbalance_corners {
-        dict set imbalances $name [imbalance $design $netlist $name $folder/imbalance-$name]
-    }
-
     # Search the chain
     set best [search $points $offset_sigma $stage]
     set knobs [dict get $best knobs]
     set results [dict get $best results]
     set verdict [::wurx::budget::judge $results [dict get $knobs target_k]]
+
+    # Report the budget
+    set band [format "from the loop's high-pass at %.2f kHz (first order, estimated from its time constant until the canceller exists) to the chain's %d poles at %.1f kHz" \
+        [expr {1e-3 * [dict get [lindex $results 0] fl_hz]}] [dict get $knobs chain_poles] \
+        [expr {1e-3 * [dict get $knobs chain_pole_hz]}]]
+    write_table build/doc/budget.rst $results $band
+    foreach result $results {
+        puts [format "burlix: %-8s %4g degC  S %6.1f mV  Vth %5.1f mV  E %5.1f mV  k1 %.2f  k2 %.2f  spare %s dB" \
+            [dict get $result corner] [dict get $result temp] [expr {1e3 * [dict get $result S_v]}] \
+            [expr {1e3 * [dict get $result Vth_v]}] [expr {1e3 * [dict get $result E_v]}] \
+            [dict get $result k1] [dict get $result k2] \
+            [expr {[dict get $result spare_db] eq "" ? "none" : [format %.1f [dict get $result spare_db]]}]]
+    }
+    puts [format "burlix: chain of %g dB, %d poles at %g Hz, loop time constant %g s" \
+        [dict get $knobs gain_db] [dict get $knobs chain_poles] [dict get $knobs chain_pole_hz] \
+        [dict get $knobs loop_tau_s]]
+
+    # Refuse a budget that can't close
+    #
+    # Judge the budget before the imbalance is measured, so that a refusal
+    # costs no mismatch samples.
+    if {[llength [dict get $verdict refused]]} {
+        foreach risk [dict get $verdict risks] { puts "burlix: risk: $risk" }
+        error "burlix: the budget does not close:\n  [join [dict get $verdict refused] "\n  "]"
+    }
+
+    # Measure the detector's own imbalance
+    set imbalances {}
+    foreach name $imbalance_corners {
+        dict set imbalances $name [imbalance $design $netlist $name $folder/imbalance-$name]
+    }
 
     # Find the trim range and the row limits
     #
@@ -431,21 +456,6 @@ proc ::wurx::size::run {design options} {
         transistors [dict create kind fixed value [dict get $plan transistors_um2]] \
         canceller_pair [dict create kind fixed value [dict get $plan canceller_pair_area_um2]]]]
 
-    # Report the budget
-    set band [format "from the loop's high-pass at %.2f kHz (first order, estimated from its time constant until the canceller exists) to the chain's %d poles at %.1f kHz" \
-        [expr {1e-3 * [dict get [lindex $results 0] fl_hz]}] [dict get $knobs chain_poles] \
-        [expr {1e-3 * [dict get $knobs chain_pole_hz]}]]
-    write_table build/doc/budget.rst $results $band
-    foreach result $results {
-        puts [format "burlix: %-8s %4g degC  S %6.1f mV  Vth %5.1f mV  E %5.1f mV  k1 %.2f  k2 %.2f  spare %s dB" \
-            [dict get $result corner] [dict get $result temp] [expr {1e3 * [dict get $result S_v]}] \
-            [expr {1e3 * [dict get $result Vth_v]}] [expr {1e3 * [dict get $result E_v]}] \
-            [dict get $result k1] [dict get $result k2] \
-            [expr {[dict get $result spare_db] eq "" ? "none" : [format %.1f [dict get $result spare_db]]}]]
-    }
-    puts [format "burlix: chain of %g dB, %d poles at %g Hz, loop time constant %g s" \
-        [dict get $knobs gain_db] [dict get $knobs chain_poles] [dict get $knobs chain_pole_hz] \
-        [dict get $knobs loop_tau_s]]
     dict for {name statistics} $imbalances {
         puts [format "burlix: detector imbalance at %s: mean %.1f nA, sigma %.1f nA over %d seeds" $name \
             [expr {1e9 * [dict get $statistics mean]}] [expr {1e9 * [dict get $statistics sigma]}] \
@@ -461,10 +471,7 @@ proc ::wurx::size::run {design options} {
     puts [format "burlix: area estimate %.0f um²" [dict get $area total_um2]]
     foreach risk [dict get $verdict risks] { puts "burlix: risk: $risk" }
 
-    # Refuse a budget that can't close
-    if {[llength [dict get $verdict refused]]} {
-        error "burlix: the budget does not close:\n  [join [dict get $verdict refused] "\n  "]"
-    }
+    # Refuse a trim beyond the planned range
     if {$trim > $range} {
         error [format "burlix: the imbalance needs %.1f nA of trim at %s, beyond the planned %.0f nA" \
             [expr {1e9 * $trim}] $trim_corner [expr {1e9 * $range}]]

@@ -99,8 +99,8 @@ proc ::wurx::bias::operating_point {header netlist detector supply folder} {
 # point begins where it runs. Go straight to gmin stepping, because on the
 # extracted cell the plain Newton iteration from that point never converged
 # and cost a sixth of the run.
-proc ::wurx::bias::settled_point {header netlist detector folder} {
-    set lines [load_lines $netlist $detector "{vdd}"]
+proc ::wurx::bias::settled_point {header netlist detector folder {supply "{vdd}"}} {
+    set lines [load_lines $netlist $detector $supply]
     lappend lines [running_state x1] \
         ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 noopiter" .control op
     return [solve_outputs $header $netlist $detector $lines "" $folder]
@@ -215,13 +215,16 @@ proc ::wurx::bias::own_supply {found} {
 
 # Run the supply bench
 #
-# Settle the cell at 1.0, 1.2 and 1.3 V and print the largest change of an
-# output from its value at 1.2 V.
+# Solve the cell's operating point at 1.0, 1.2 and 1.3 V and print the
+# largest change of an output from its value at 1.2 V. A settling transient
+# of 200 us read the outputs inside the timer's dip after the window, 0.2
+# points of change below the steady state at 1.0 V, and cost 213 s of CPU
+# on the extracted cell against 26 s.
 proc ::wurx::bias::line {design corner header netlist detector folder} {
-    set nominal [operating_point $header $netlist $detector 1.2 $folder/op-1v2]
+    set nominal [settled_point $header $netlist $detector $folder/op-1v2 1.2]
     set figures {}
     foreach supply {1.0 1.3} {
-        set moved [operating_point $header $netlist $detector $supply $folder/op-[string map {. v} $supply]]
+        set moved [settled_point $header $netlist $detector $folder/op-[string map {. v} $supply] $supply]
         dict set figures line_[string map {. v} $supply]_pct [line_change $nominal $moved]
     }
     return $figures

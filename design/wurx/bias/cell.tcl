@@ -100,18 +100,17 @@ proc ::wurx::bias::instance {name netlist nets} {
 # Build the operating-point bench
 #
 # Hold the replica's port at its gate voltage at tt and every sink at a
-# typical node voltage, so that the datasheet reads each output alone. Ramp
-# them all with the supply, as the currents bench does.
+# typical node voltage, so that the datasheet reads each output alone.
 proc ::wurx::bias::op_bench {sizes} {
     set sources {
-        {VDD vsource {p vdd m 0} {value "pwl(0 0 10u {vdd})"}}
-        {VREP vsource {p irep m 0} {value "pwl(0 0 10u 0.47)"}}
-        {VLOAD vsource {p iload m 0} {value "pwl(0 0 10u 0.7)"}}
-        {VTH vsource {p ith m 0} {value "pwl(0 0 10u 0.55)"}}
-        {VAMP1 vsource {p iamp1 m 0} {value "pwl(0 0 10u 0.3)"}}
-        {VAMP2 vsource {p iamp2 m 0} {value "pwl(0 0 10u 0.3)"}}
-        {VCOMP vsource {p icomp m 0} {value "pwl(0 0 10u 0.3)"}}
-        {VCANC vsource {p icanc m 0} {value "pwl(0 0 10u 0.3)"}}
+        {VDD vsource {p vdd m 0} {value "{vdd}"}}
+        {VREP vsource {p irep m 0} {value 0.47}}
+        {VLOAD vsource {p iload m 0} {value 0.7}}
+        {VTH vsource {p ith m 0} {value 0.55}}
+        {VAMP1 vsource {p iamp1 m 0} {value 0.3}}
+        {VAMP2 vsource {p iamp2 m 0} {value 0.3}}
+        {VCOMP vsource {p icomp m 0} {value 0.3}}
+        {VCANC vsource {p icanc m 0} {value 0.3}}
     }
     set pins {vdd vdd vss 0 irep irep iload iload ith ith iamp1 iamp1 iamp2 iamp2 icomp icomp icanc icanc acq acq}
     return [dict create cell wurx_bias sources $sources pins $pins \

@@ -298,14 +298,17 @@ proc ::wurx::detector::carrier {header netlist sizes bias folder} {
 # Compare the RF model with the default
 #
 # Drive the gate at the replica's bias, because with the RF model on the
-# floating gate node the detector settled to 25 % more DC current. Settle for
-# 50 periods, because the RF model's charge nodes start far from steady state.
+# floating gate node the detector settled to 25 % more DC current. Settle the
+# RF model for 50 periods with a copy without carrier, because its charge
+# nodes start far from steady state, and run it first, because on the
+# extracted cell it stops at its first time point. The default model starts
+# at its steady state, so one period settles it.
 proc ::wurx::detector::nqs {header netlist sizes bias folder} {
     variable carrier
     variable points
     set gate [dict get [cell_bias $header $netlist $sizes $bias $folder/bias] vgate]
-    lassign [cell_search $header $netlist $bias [list $gate] $carrier $points $folder/qs 50 10 1] qs qs_current
     lassign [cell_search $header [rf_model $netlist] $bias [list $gate] $carrier $points $folder/rf 50 10 1] rf rf_current
+    lassign [cell_search $header $netlist $bias [list $gate] $carrier $points $folder/qs 1 10] qs qs_current
     if {abs($rf_current / $qs_current - 1) > 1e-3} {
         error "burlix: the RF model has not settled ($rf_current A against $qs_current A)"
     }

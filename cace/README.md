@@ -46,17 +46,19 @@ The testbench holds every output port at a typical node voltage (the replica's p
 
 | Parameter | Result | Limits |
 |---|---|---|
-| replica_current | irep | typical |
-| load_current | iload | typical |
-| threshold_current | ith_error, ith over its target, less one | -20 % to 20 % |
-| amp1_current | iamp1_error, iamp1 over its target, less one | -20 % to 20 % |
-| amp2_current | iamp2_error, iamp2 over its target, less one | -20 % to 20 % |
-| comparator_current | icomp_error, icomp over its target, less one | -20 % to 20 % |
-| canceller_current | icanc_error, icanc over its target, less one | -20 % to 20 % |
-| supply_current | supply, the vdd current less irep plus ith | at most 0.6 uA |
-| acquisition | acq | at most 0.1 V |
+| detector_feed | irep | typical |
+| detector_feed | iload | typical |
+| detector_feed | ith_error, ith over its target, less one | -20 % to 20 % |
+| detector_feed | acq | at most 0.1 V |
+| block_biases | iamp1_error, iamp1 over its target, less one | -20 % to 20 % |
+| block_biases | iamp2_error, iamp2 over its target, less one | -20 % to 20 % |
+| block_biases | icomp_error, icomp over its target, less one | -20 % to 20 % |
+| block_biases | icanc_error, icanc over its target, less one | -20 % to 20 % |
+| block_biases | supply, the vdd current less irep plus ith | at most 0.6 uA |
 
-The error limits hold the reference's own spread over the corners, which is -12 % to +5 % for the gain stages' outputs, and the systematic error of the smallest outputs, whose single finger is wider than the diode's fingers (about 4 % more for the canceller's 50 nA at the corner of least current). Each error parameter also reports its current with its typical value. The supply limit is the bias cell's share of the chain budget in design/wurx/size.tcl. irep is left out of it because the detector's share holds the replica current, and ith is counted in it. The start-up timer has expired at the operating point, so acq must be low.
+CACE runs the testbench once for each parameter at each corner, so the results share two parameters, which makes 10 runs where one parameter per output made 45.
+
+The error limits hold the reference's own spread over the corners, which is -12 % to +7 % for the gain stages' outputs (datasheet run of `make datasheet`), and the systematic error of the smallest outputs, whose single finger is wider than the diode's fingers (about 4 % more for the canceller's 50 nA at the corner of least current). Each error parameter also reports its current with its typical value. The supply limit is the bias cell's share of the chain budget in design/wurx/size.tcl. irep is left out of it because the detector's share holds the replica current, and ith is counted in it. The start-up timer has expired at the operating point, so acq must be low.
 
 ## Testbench
 
