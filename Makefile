@@ -51,7 +51,7 @@ build/layout/%.gds: layout/%.tcl layout/magic.tcl $(DESIGN) layout/extblock.py
 
 # Sweep each device at each corner, one ngspice process per core
 tables:
-	$(MAKE) -j$(CORES) $(TABLES)
+	@begin=$$(date +%s); $(MAKE) -j$(CORES) $(TABLES) && echo "tables: took $$(( $$(date +%s) - begin )) s"
 
 build/tables/sg13_lv_nmos_%.tsv: burlix/table.tcl burlix/kit.tcl signoff/wurx.limits.toml
 	./bin/burlix characterise sg13_lv_nmos $*
@@ -88,7 +88,7 @@ datasheet: netlists $(BIAS)
 
 # Study the detector's size at tt
 study: tables
-	./bin/burlix study
+	@begin=$$(date +%s); ./bin/burlix study && echo "study: took $$(( $$(date +%s) - begin )) s"
 
 # Copy the study's choice, table and plot over the committed ones
 save-study: study
@@ -99,11 +99,11 @@ save-study: study
 
 # Write the document tables of the plain path
 report: netlists $(BIAS)
-	./bin/burlix report
+	@begin=$$(date +%s); ./bin/burlix report && echo "report: took $$(( $$(date +%s) - begin )) s"
 
 # Size the chain and the bias cell from the detector's measured figures
 size: netlists tables $(BIAS)
-	./bin/burlix size
+	@begin=$$(date +%s); ./bin/burlix size && echo "size: took $$(( $$(date +%s) - begin )) s"
 
 # Copy the document tables over the committed ones, the sign-off figures from the last sign-off run
 save-docs: report

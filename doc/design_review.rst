@@ -204,7 +204,7 @@ Two more findings of that review, on the imbalance and on CI's time, are covered
    * - 24
      - The trim budget counted 4 sigma of the detector's imbalance alone, fed from ideal sources at tt. Fed from wurx_bias, the bias cell's ratio error and the mean add to it, and the spread is larger at ss_cold.
      - The imbalance bench takes irep, iload and acq from the schematic of wurx_bias in the same deck, so that both cells draw their mismatch in one sample, and the detector_imbalance row runs it at tt and ss_cold on the extracted detector. ``bin/burlix size`` measures the detector's own imbalance at tt and ss_cold and sizes the trim as 4 sigma of it and the chain's offset, plus the mean, at the corner that needs most.
-     - imbalance-fed in tests/detnoise.test (without mismatch the fed imbalance equals that of ideal sources at the bias cell's currents), budget-trim-* in tests/budget.test (the mean in both signs), and the detector_imbalance row. Fed from wurx_bias on the schematic, the imbalance is 16.7 nA sigma with a mean of 6.0 nA at tt and 20.4 nA with a mean of -10.5 nA at ss_cold (``bin/burlix imbalance``), and sign-off gives 18.1 and 22.6 nA on the extracted cell (doc/tables/detector_imbalance.rst), against the row's 14.5 nA, so the row stays listed in signoff/pending until the bias cell's mirrors are sized for it.
+     - imbalance-fed in tests/detnoise.test (without mismatch the fed imbalance equals that of ideal sources at the bias cell's currents), budget-trim-* in tests/budget.test (the mean in both signs), and the detector_imbalance row. Fed from wurx_bias on the schematic, the imbalance is 16.6 nA sigma with a mean of 0.6 nA at tt and 20.2 nA with a mean of -17.8 nA at ss_cold (``bin/burlix imbalance``), and sign-off gives 18.0 and 22.4 nA on the extracted cell (doc/tables/detector_imbalance.rst), against the row's 14.5 nA, so the row stays listed in signoff/pending until the bias cell's mirrors are sized for it.
    * - 33
      - A clean ``.ci/run`` held to two cores took 81.7 minutes, 2,004 s of it in the fault runs, because the detbias fault entry reran detbias at all five corners one after another, and the sizing took 12 minutes on one core.
      - detbias searches five biases, each a run of its own from its operating point with two copies, one period to settle and three to average, all five at once, which takes 84 s of CPU a corner against 342 s. ``make study`` and ``make size`` run their independent points one process per core, and the bias cell's operating points go straight to gmin stepping. .ci/run times every step, and doc/ci_budget.rst records them with a projection for the chain's benches.

@@ -106,7 +106,7 @@ Sign-off runs four benches on the extracted cell, and you can run each on the sc
      - one mismatch sample, as an operating point started near the running state
      - each output current, the replica's error in steps
 
-The currents, supply and mismatch benches start their operating points near the running state and go straight to gmin stepping, because from rest gmin and source stepping failed at ss_cold, and the start-up bench proves that the cell leaves rest. The supply bench first settled the cell for 200 us from a ramp, which read the outputs inside the timer's dip after the window and cost 213 s of CPU on the extracted cell at tt against 26 s. On the extracted cell at tt its operating points give a change of 12.1 % at 1.0 V, against 11.9 % from the transient. The sizing still settles the cell from a supply ramp over 200 us, past the timer's window, because the timer's first inverter draws current while its input crosses the threshold. The start-up figures are read before the window ends, because the edge of acq couples into the outputs for a few nanoseconds. Under sign-off the mismatch bench runs one sample a run, and on the plain path it draws the seeds 1 to 40 and prints the mean and sigma of each figure.
+The currents, supply and mismatch benches start their operating points near the running state and go straight to gmin stepping, because from rest gmin and source stepping failed at ss_cold, and the start-up bench proves that the cell leaves rest. The supply bench first settled the cell for 200 us from a ramp, which read the outputs inside the timer's dip after the window and cost 213 s of CPU on the extracted cell at tt against 26 s. On the extracted cell at tt its operating points give a change of 12.1 % at 1.0 V, against 11.9 % from the transient. The sizing trims and checks the outputs at the same operating points. It first read them from a supply ramp settled for 200 us, inside the timer's dip, which made every output width about 1 % wider than the steady state asks, and its 30 checks took 210 s of the sizing's 418 s on two cores. The start-up figures are read before the window ends, because the edge of acq couples into the outputs for a few nanoseconds. Under sign-off the mismatch bench runs one sample a run, and on the plain path it draws the seeds 1 to 40 and prints the mean and sigma of each figure.
 
 Rows
 ----
@@ -161,4 +161,4 @@ cace/wurx_bias.yaml is the cell's CACE datasheet, and ``make datasheet`` runs it
 Layout
 ------
 
-layout/wurx_bias.tcl draws the cell in Magic with the kit's device generators, and reads every device, size and net from the cell builder, so that it follows a new sizing without edits. It shares layout/magic.tcl, the drawing helpers, with the detector's script. The cell measures 9,042 um² in the sign-off run of ``bash .ci/run`` with the committed sizes, against its 3,500 um² share, so the bias_area row fails and stays listed in signoff/pending. Most of the area is the NMOS mirror's stacks of five 10 um segments, which the 1 % rule asks for at the diode's low current density. With the detector's 4,361 um² that leaves less than 6,600 um² of the 20,000 um² limit for the gain chain, the canceller, the comparator and the top cell's wiring, so a denser NMOS mirror comes with the start-up fix. The inner nets pg, gs, ga, x, gn, su and tc carry labels, because the start-up bench sets the zero-current state on them in the extracted netlist.
+layout/wurx_bias.tcl draws the cell in Magic with the kit's device generators, and reads every device, size and net from the cell builder, so that it follows a new sizing without edits. It shares layout/magic.tcl, the drawing helpers, with the detector's script. The cell measures 8,729 um² in sign-off with the committed sizes, against its 3,500 um² share, so the bias_area row fails and stays listed in signoff/pending. Most of the area is the NMOS mirror's stacks of five 10 um segments, which the 1 % rule asks for at the diode's low current density. With the detector's 4,361 um² that leaves less than 6,910 um² of the 20,000 um² limit for the gain chain, the canceller, the comparator and the top cell's wiring, so a denser NMOS mirror comes with the start-up fix. The inner nets pg, gs, ga, x, gn, su and tc carry labels, because the start-up bench sets the zero-current state on them in the extracted netlist.

@@ -160,9 +160,9 @@ Sign-off's 40 samples of the imbalance on the extracted cell, fed from wurx_bias
 
 .. include:: tables/detector_imbalance.rst
 
-On the schematic at tt (``bin/burlix detnoise tt``) the cell gives 160 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 10.5. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the feed (51 uV), the load's two segments (43 and 45 uV), the replica's two (41 and 30 uV) and RT (17 uV). MBYP, open, adds nothing. The detector's own imbalance over 40 seeds on the schematic, with ideal sources, is 9.6 nA sigma at tt and 12.2 nA at ss_cold (``bin/burlix size``). Fed from the schematic of wurx_bias it is 16.8 nA sigma with a mean of 6.0 nA at tt, and 20.4 nA with a mean of -10.5 nA at ss_cold (``bin/burlix imbalance tt`` and ``bin/burlix imbalance ss_cold``), so the bias cell's own ratio error is the larger part, and the detector_imbalance row is not met (signoff/pending).
+On the schematic at tt (``bin/burlix detnoise tt``) the cell gives 160 uV rms from 10 Hz to 20 kHz against a step of 1.68 mV, a ratio of 10.5. The detector's own flicker noise is the largest share (91 uV), followed by the diode input's two segments (61 and 64 uV), the feed (51 uV), the load's two segments (43 and 45 uV), the replica's two (41 and 30 uV) and RT (17 uV). MBYP, open, adds nothing. The detector's own imbalance over 40 seeds on the schematic, with ideal sources, is 9.6 nA sigma at tt and 12.2 nA at ss_cold (``bin/burlix size``). Fed from the schematic of wurx_bias it is 16.6 nA sigma with a mean of 0.6 nA at tt, and 20.2 nA with a mean of -17.8 nA at ss_cold (``bin/burlix imbalance tt`` and ``bin/burlix imbalance ss_cold``), so the bias cell's own ratio error is the larger part, and the detector_imbalance row is not met (signoff/pending).
 
-tests/detnoise.test holds each figure against a second calculation. The devices' shares add up in power to the run's total within 0.5 %, and the written density integrates to ngspice's own total within 2 %. The diode input's share at vd equals its own short-circuit noise current, from a .noise of the diode stack alone, times the mirror ratio and the transresistance within 10 % (88.3 against 89.2 uV). The detector's own imbalance sigma equals the sum in power of each device's terms from the kit's coefficients (delvto of 3.9 mV·um for sg13_lv_nmos and 2.2 mV·um for sg13_lv_pmos, factuo and the width's spread) within 25 % (9.55 against 10.77 nA in ``tclsh tests/all.tcl detnoise``), and the load mirror's own current mismatch from those coefficients is 0.19 % (1 sigma). Without mismatch, the imbalance fed from wurx_bias equals that of ideal sources at the currents the bias cell delivers within 0.2 nA (6.00 nA at tt, imbalance-fed).
+tests/detnoise.test holds each figure against a second calculation. The devices' shares add up in power to the run's total within 0.5 %, and the written density integrates to ngspice's own total within 2 %. The diode input's share at vd equals its own short-circuit noise current, from a .noise of the diode stack alone, times the mirror ratio and the transresistance within 10 % (88.3 against 89.2 uV). The detector's own imbalance sigma equals the sum in power of each device's terms from the kit's coefficients (delvto of 3.9 mV·um for sg13_lv_nmos and 2.2 mV·um for sg13_lv_pmos, factuo and the width's spread) within 25 % (9.55 against 10.77 nA in ``tclsh tests/all.tcl detnoise``), and the load mirror's own current mismatch from those coefficients is 0.19 % (1 sigma). Without mismatch, the imbalance fed from wurx_bias equals that of ideal sources at the currents the bias cell delivers within 0.2 nA (0.55 nA at tt, imbalance-fed).
 
 Layout
 ------

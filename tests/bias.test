@@ -279,3 +279,23 @@ test bias-supply-second {the currents bench's supply counts ith once and irep no
         [dict get $figures ith_na]]
     list [expr {abs([dict get $figures supply_ua] / $hand - 1) < 1e-6}] [expr {[dict get $figures ith_na] > 20}]
 } -result {1 1}
+
+# Compare the ramp's first-order rule with the second-order one
+#
+# The start-up bench falls back to the first-order gear rule where the
+# second-order one collapses its time step, so both must give the same
+# figures where both run, here on the schematic at tt.
+test bias-ramp-order {the first-order ramp gives the second-order start-up and window within 2 %} -body {
+    set folder build/tests/bias-ramp
+    set header [::burlix::kit::header [::burlix::kit::corner [::burlix::kit::corners [dict get $::design limits]] tt]]
+    set netlist [::burlix::read_text build/netlist/wurx_bias.spice]
+    set detector [::burlix::read_text build/netlist/wurx_detector.spice]
+    set second [::wurx::bias::startup_figures {*}[::wurx::bias::ramp $header $netlist $detector $folder/second]]
+    set first [::wurx::bias::startup_figures {*}[::wurx::bias::ramp $header $netlist $detector $folder/first 1]]
+    puts [format "tests: start-up %.2f against %.2f us, window %.2f against %.2f us, gate %.1f against %.1f time constants" \
+        [dict get $first startup_us] [dict get $second startup_us] [dict get $first window_us] \
+        [dict get $second window_us] [dict get $first gate_taus] [dict get $second gate_taus]]
+    list [expr {abs([dict get $first startup_us] / [dict get $second startup_us] - 1) < 0.02}] \
+        [expr {abs([dict get $first window_us] / [dict get $second window_us] - 1) < 0.02}] \
+        [expr {abs([dict get $first gate_taus] / [dict get $second gate_taus] - 1) < 0.05}]
+} -result {1 1 1}

@@ -7,17 +7,13 @@ namespace eval ::wurx::bias {
     # Set one sweep step of gate voltage
     variable step 0.005
 
-    # Settle the operating points past the window, because the timer's first
-    # inverter draws current while its input crosses the threshold
-    variable settle 200e-6
-
     # Name what the sign-off figures depend on
     #
     # The benches load the bias cell with the detector cell's schematic and
     # judge the outputs against the detector's bias law.
     variable signoff_inputs {build/netlist/wurx_bias.spice build/netlist/wurx_detector.spice
         build/design/detector_bias.tcl layout/wurx_bias.tcl layout/magic.tcl}
-    variable bench_settings {outputs targets settle window_limit step seeds}
+    variable bench_settings {outputs targets window_limit step seeds}
 }
 
 # Read a header's temperature
@@ -79,20 +75,6 @@ proc ::wurx::bias::load_lines {netlist detector supply {ramp 0}} {
     return $lines
 }
 
-# Measure the output currents
-#
-# Settle the cell from a supply ramp with a transient rather than solve an
-# operating point, because from rest gmin and source stepping both failed at
-# ss_cold. Give every node 1 fF, without which the time step collapsed at a
-# tail source early in the ramp at tt and -40 degC.
-proc ::wurx::bias::operating_point {header netlist detector supply folder} {
-    variable settle
-    set lines [load_lines $netlist $detector "pwl(0 0 10u $supply)" 1]
-    lappend lines ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 method=gear cshunt=1e-15" .control \
-        "tran 0.2u $settle 0 1u" "let last = length(time) - 1"
-    return [solve_outputs $header $netlist $detector $lines "\[last\]" $folder]
-}
-
 # Solve the output currents near the running state
 #
 # The start-up bench proves that the cell leaves rest, so the operating
@@ -103,7 +85,7 @@ proc ::wurx::bias::settled_point {header netlist detector folder {supply "{vdd}"
     set lines [load_lines $netlist $detector $supply]
     lappend lines [running_state x1] \
         ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 noopiter" .control op
-    return [solve_outputs $header $netlist $detector $lines "" $folder]
+    return [solve_outputs $header $netlist $detector $lines $folder]
 }
 
 # Start an instance near its running state
@@ -130,15 +112,15 @@ proc ::wurx::bias::typical_node {name} {
 #
 # Print each current under a name of its own, because the initial transient
 # solution lists the nodes, and a node is named like its port.
-proc ::wurx::bias::solve_outputs {header netlist detector lines index folder} {
+proc ::wurx::bias::solve_outputs {header netlist detector lines folder} {
     variable outputs
     set figures {}
     dict for {name kind} $outputs {
-        lappend lines "let current_$name = i(vsense_$name)$index" "echo current_$name = \$&current_$name"
+        lappend lines "let current_$name = i(vsense_$name)" "echo current_$name = \$&current_$name"
         lappend figures current_$name
     }
-    lappend lines "let supply_current = -i(vsupply_bias)$index" "echo supply_current = \$&supply_current" \
-        "let replica_gate = v(irep)$index" "echo replica_gate = \$&replica_gate" .endc
+    lappend lines "let supply_current = -i(vsupply_bias)" "echo supply_current = \$&supply_current" \
+        "let replica_gate = v(irep)" "echo replica_gate = \$&replica_gate" .endc
     lappend figures supply_current replica_gate
     set deck [::burlix::ngspice::deck "wurx_bias operating point" $header [list $netlist $detector [join $lines \n]]]
     set found [::burlix::ngspice::run $folder $deck $figures]
@@ -253,8 +235,11 @@ proc ::wurx::bias::line_change {nominal moved} {
 # 1 fF the time step collapsed at rf as the bypass opened on the extracted
 # cell at ss_cold and -40 degC, and looser tolerances or the trapezoidal
 # rule moved the collapse to other corners. The extra capacitance lengthens
-# the window by up to 7 %.
-proc ::wurx::bias::ramp {header netlist detector folder} {
+# the window by up to 7 %. Where the time step still collapses at that
+# edge, as it did at tt and -40 degC for one sizing, run again with the
+# first-order gear rule, which changes no node of the circuit and took
+# 2.7 times as long.
+proc ::wurx::bias::ramp {header netlist detector folder {order 2}} {
     variable outputs
     variable window_limit
     set stop [expr {$window_limit + 30e-6}]
@@ -264,10 +249,19 @@ proc ::wurx::bias::ramp {header netlist detector folder} {
         lappend columns i(vsense_$name)
     }
     lappend columns v(acq) v(rf) v(vdd)
-    lappend lines ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14" .control \
-        "tran 0.1u $stop 0 0.5u" "wrdata ramp.txt [join $columns]" "echo ramped = 1" .endc
-    set deck [::burlix::ngspice::deck "wurx_bias start-up" $header [list $netlist $detector [join $lines \n]]]
-    ::burlix::ngspice::run $folder $deck {ramped}
+    set options ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14"
+    set control [list .control "tran 0.1u $stop 0 0.5u" "wrdata ramp.txt [join $columns]" "echo ramped = 1" .endc]
+    set deck [::burlix::ngspice::deck "wurx_bias start-up" $header \
+        [list $netlist $detector [join [concat $lines [list $options] $control] \n]]]
+    if {$order == 1 || [catch {::burlix::ngspice::run $folder $deck {ramped}} message]} {
+        if {$order != 1 && ![string match "*Timestep too small*" $message]} {
+            error $message
+        }
+        puts "burlix: the ramp runs with the first-order gear rule"
+        set deck [::burlix::ngspice::deck "wurx_bias start-up, first order" $header \
+            [list $netlist $detector [join [concat $lines [list "$options maxord=1"] $control] \n]]]
+        ::burlix::ngspice::run $folder $deck {ramped}
+    }
     return [read_ramp [file join $folder ramp.txt]]
 }
 

@@ -15,13 +15,13 @@ namespace eval ::wurx::bias {
         nmos_stack 5
         feed_w 0.5
         sink_w 2.0
-        irep_w 5.384
-        iload_w 9.725
-        ith_w 1.537
-        iamp1_w 6.830
-        iamp2_w 6.830
-        icomp_w 2.736
-        icanc_w 1.343
+        irep_w 5.334
+        iload_w 9.616
+        ith_w 1.518
+        iamp1_w 6.742
+        iamp2_w 6.742
+        icomp_w 2.701
+        icanc_w 1.325
         timer_stack 16
         timer_cap_w 27.5
         timer_cap_l 27.5

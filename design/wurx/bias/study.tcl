@@ -13,10 +13,9 @@ namespace eval ::wurx::bias {
 
     # Start the timer's sizing from one place
     #
-    # The trim runs before the timer is sized and reads the currents 200 us
-    # after the ramp, when the mirrors have not quite settled, so a trim from
-    # the last sizing's timer moved the replica by 1.3 % and the sizing did
-    # not give the same file twice.
+    # The timer's passes stop within a tolerance of the target window, so
+    # they end where their start leads them, and a sizing that started from
+    # the last sizing's timer did not give the same file twice.
     variable timer_start {timer_stack 16 timer_cap_w 29.0 timer_cap_l 29.0}
 
     variable written design/wurx/bias/choice.tcl
@@ -521,8 +520,8 @@ proc ::wurx::bias::size_cell {design points results plan folder} {
     # Correct each width by its current at tt, because an output's drain
     # voltage differs from its diode's and moved the replica by 1.5 steps.
     set detector [::burlix::read_text build/netlist/wurx_detector.spice]
-    set trim [operating_point [::burlix::kit::header $typical_corner] \
-        [variant_netlist $sizes $folder/trim-netlist] $detector "{vdd}" $folder/trim]
+    set trim [settled_point [::burlix::kit::header $typical_corner] \
+        [variant_netlist $sizes $folder/trim-netlist] $detector $folder/trim]
     dict for {name kind} $outputs {
         set measured [::burlix::measure::finite "the $name current at tt" [dict get $trim $name]]
         dict set sizes ${name}_w [format %.3f [expr {[dict get $sizes ${name}_w] * [dict get $targets $name] / $measured}]]
@@ -621,8 +620,8 @@ proc ::wurx::bias::write_table {path bias} {
 proc ::wurx::bias::check_points {sizes laws detector folder} {
     set netlist [variant_netlist $sizes $folder/netlist]
     set calls [lmap point $laws {
-        list ::wurx::bias::operating_point [::burlix::kit::header [dict get $point limits]] $netlist $detector \
-            "{vdd}" $folder/[dict get $point corner]-[dict get $point temp]
+        list ::wurx::bias::settled_point [::burlix::kit::header [dict get $point limits]] $netlist $detector \
+            $folder/[dict get $point corner]-[dict get $point temp]
     }]
     set checks {}
     foreach point $laws found [::burlix::parallel::map $calls $folder/calls] {

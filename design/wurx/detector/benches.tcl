@@ -14,6 +14,13 @@ namespace eval ::wurx::detector {
     variable short_form 2e6
     variable short_points 20
 
+    # Solve the imbalance's operating point these ways, in turn
+    variable solvers {
+        {reltol=1e-5 abstol=1e-14 vntol=1e-9 noopiter}
+        {reltol=1e-5 abstol=1e-14 vntol=1e-9}
+        {reltol=1e-6 abstol=1e-14 vntol=1e-9 noopiter}
+    }
+
     # Search two steps either side of the sweep's peak
     #
     # Each bias starts from its own operating point, so one period settles
@@ -468,12 +475,15 @@ proc ::wurx::detector::cell_imbalance {header netlist sizes bias folder} {
 # Take irep, iload and acq from the schematic of wurx_bias in the same deck,
 # so that the bias cell's mismatch is drawn in the same sample as the
 # detector's, and hold its other outputs at typical node voltages. Start
-# both cells near their running state, the gate at the bias law's voltage,
-# and go straight to gmin stepping, because on the extracted detector the
-# plain Newton iteration left 5 of 80 samples in a false state from which
-# gmin and source stepping both failed. Refuse a solution with acq high, in
-# which the bypass would still hold the gate.
+# both cells near their running state, the gate at the bias law's voltage.
+# Where the operating point fails, try the next way of solving it, because
+# no one way solved every sample: on the extracted cell the plain Newton
+# iteration left 5 of 80 samples in a false state from which gmin and
+# source stepping both failed, and going straight to gmin stepping failed
+# for one sample in 80 on the schematic. Refuse a solution with acq high,
+# in which the bypass would still hold the gate.
 proc ::wurx::detector::fed_imbalance {header netlist bias_netlist sizes gate folder} {
+    variable solvers
     set vref [dict get $sizes vref]
     set lines [list "vsupply vdd 0 {vdd}" "vreference vref 0 $vref" "vdrain vd 0 $vref"]
     set nets {vdd vdd vss 0 irep irep iload iload acq acq}
@@ -484,13 +494,24 @@ proc ::wurx::detector::fed_imbalance {header netlist bias_netlist sizes gate fol
     }
     lappend lines [::wurx::bias::instance xb $bias_netlist $nets] \
         [instance x1 $netlist {vdd vdd vss 0 rf rf vref vref irep irep iload iload vd vd acq acq}] \
-        "[::wurx::bias::running_state xb] v(rf)=$gate v(irep)=$gate v(iload)=0.6" \
-        ".options reltol=1e-5 abstol=1e-14 vntol=1e-9 noopiter" .control op \
-        "let imbalance = i(vdrain)" "echo imbalance = \$&imbalance" "echo vgate = \$&v(rf)" \
-        "echo acq = \$&v(acq)" .endc
-    set deck [::burlix::ngspice::deck "detector imbalance fed from wurx_bias" $header \
-        [list $bias_netlist $netlist [join $lines \n]]]
-    set figures [::burlix::ngspice::run $folder $deck {imbalance vgate acq}]
+        "[::wurx::bias::running_state xb] v(rf)=$gate v(irep)=$gate v(iload)=0.6"
+    set control [list .control op "let imbalance = i(vdrain)" "echo imbalance = \$&imbalance" \
+        "echo vgate = \$&v(rf)" "echo acq = \$&v(acq)" .endc]
+    set solved 0
+    foreach options $solvers {
+        set deck [::burlix::ngspice::deck "detector imbalance fed from wurx_bias" $header \
+            [list $bias_netlist $netlist [join [concat $lines [list ".options $options"] $control] \n]]]
+        if {![catch {::burlix::ngspice::run $folder $deck {imbalance vgate acq}} figures]} {
+            set solved 1
+            break
+        }
+        if {![regexp {gmin stepping failed|source stepping failed} $figures]} {
+            error $figures
+        }
+    }
+    if {!$solved} {
+        error $figures
+    }
     if {[dict get $figures acq] > 0.1} {
         error "burlix: acq is [format %.3g [dict get $figures acq]] V in the imbalance's operating point, so the bypass still holds the gate (run in $folder)"
     }
