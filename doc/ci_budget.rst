@@ -1,124 +1,145 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a machine with two cores. The table gives the measured time of each step that exists so far. The whole run and the sign-off steps are from ``.ci/run`` on a clean clone held to two cores with ``taskset -c 2,3``, while another two-core build ran on two other cores of the same machine. Single commands were timed on one core.
+CI must finish within 60 minutes on a machine with two cores, and it aims at 40, so that a slower machine still passes. ``bash .ci/run`` prints the time of every step it takes, and ``make check`` prints the time of each build step and of sign-off. The first table holds those times from one run of ``bash .ci/run`` on a clean clone of the release with the detector and the first bias cell, held to two cores with ``taskset -c 0,1`` and an empty HOME, while simulations of other work ran on the machine's other cores. The whole run took 1,486 s, about 25 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Command
-     - Runs
-     - Time
-     - Target of the plan
+     - What it runs
+     - Time on two cores
    * - install
-     - ``apt-get install tcl make patch rsync gnuplot-nox python3-venv python3-tk``
-     -
-     - 5 s
-     - 2 min with CACE
-   * - CACE install
-     - ``make cace-install``
+     - ``apt-get install`` of the build's packages, already present
+     - 4 s
+   * - ``make cace-install``
      - pip into a venv of /usr/bin/python3 under build/, then ``cace --version``
-     - 25 to 39 s
-     - in the 2 min above
-   * - datasheets
-     - ``make datasheet``
-     - CACE on both cells' operating-point testbenches at five corners, 65 ngspice runs
-     - 58 s on eight cores (4.6 CPU minutes)
-     - 3 min of CPU for 6 cells
-   * - schematics, netlists, bias law and the operating point at tt
-     - ``make``
-     - 2 views, 2 netlists, the layout, 11 ngspice runs
-     - 4 s on two cores
-     - 2 min with the layouts
-   * - layouts
-     - ``make layouts``
-     - 1 cell (Magic and the EXTBlock step)
-     - 2 s
-     -
-   * - device tables
-     - ``make tables``
-     - 10 tables, one ngspice process each
-     - 50 s on one core, 28 s on two
-     - 1 min of CPU
-   * - detector study and cell study
-     - ``make study``
-     - 11 candidates, 14 cell variants and 12 couplings and feeds, about 150 ngspice runs
-     - 102 s on one core
-     -
-   * - chain and bias sizing
-     - ``make size``
-     - 15 corners and temperatures, 40 mismatch seeds, 60 grid points of the budget, then the bias law study (6 cores at 15 points), 2 or 3 timer ramps and two checks of the cell at 15 points
-     - 560 s on one core, of which the bias cell takes about 6 minutes
-     -
-   * - document tables
-     - ``make report``
-     - 5 operating points
+     - 24 s
+   * - ``make datasheet``
+     - CACE on both cells' operating-point testbenches at five corners
+     - 45 s
+   * - ``make tables``
+     - 10 device tables, one ngspice process each
+     - 25 s
+   * - ``make study``
+     - 11 detector candidates, 14 cell variants, 12 couplings and feeds, one process per core
+     - 43 s
+   * - ``make report``
+     - the bias law and the operating point
      - 1 s
-     -
+   * - ``make size``
+     - the chain budget at 15 points and 40 seeds, then the bias law study, the timer and two checks of the bias cell at 15 points, one process per core
+     - 152 s
    * - own tests
-     - ``tclsh tests/all.tcl``
-     - 515 tests, more than 200 ngspice runs, three CACE runs, about 50 runs of bin/burlix and five planted bugs, most of them in copies of the tree
-     - 3 min 43 s on one core
-     - 3 min of CPU
+     - ``tclsh tests/all.tcl``, 531 tests with five planted bugs
+     - 182 s
    * - sign-off DRC, LVS and extraction
+     - 2 cells, extracted with wire resistance
+     - 44 s
+   * - sign-off specification rows
+     - every bench below on the extracted cells
+     - 765 s
+   * - sign-off faults
+     - 4 entries, 3 of them caught
+     - 236 s
+   * - sign-off in all
      - ``signoff run signoff/wurx.toml``
-     - 1 cell, extracted with wire resistance
-     - 18 s
-     - 4 min of CPU for 6 cells
-   * - detbias
-     - ``bin/burlix detbias CORNER`` on the extracted cell
-     - 5 corners, 3 ngspice runs each
-     - 189 to 210 s a corner
-     - 6 min of CPU with carrier
+     - 1,001 s
+
+The release before took 81.7 minutes (111 CPU minutes) on two cores, of which the specification rows took 1,770 s and the fault runs 2,004 s. Three changes brought it down. detbias now searches five gate biases at once, each from its own operating point with two copies of the cell, one carrier period to settle and three to average, which costs 84 s of CPU a corner against 342 s before and keeps the 5 mV step of the search. The detbias fault entry therefore re-runs five corners in 236 s of wall time, because sign-off's fault entry runs the whole row and can't choose a corner. The study and the sizing run their independent points one process per core, and the sizing's bias checks solve operating points started near the running state instead of settling transients, which took the sizing from 760 s on one core to 152 s on two.
+
+Sign-off benches
+----------------
+
+The table gives the CPU time of one run of each sign-off bench on the extracted cells, from single runs on one core, and the runs that sign-off makes of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - One run on one core
+     - Runs in CI
+     - CPU in CI
+   * - detbias, five biases of the short form
+     - 84 s
+     - 5, and 5 more in the fault entry
+     - 840 s
    * - carrier
-     - ``bin/burlix carrier CORNER`` on the extracted cell
-     - 5 corners, 3 ngspice runs each
-     - 8 to 17 s a corner
-     - in the 6 min above
+     - 17 s
+     - 5
+     - 84 s
    * - detnoise
-     - ``bin/burlix detnoise CORNER`` on the extracted cell
-     - 5 corners, 2 ngspice runs each
-     - 9 to 14 s a corner
-     - 3 min of CPU with supply and hysteresis
-   * - imbalance
-     - ``bin/burlix imbalance`` on the extracted cell
-     - 40 mismatch samples at tt, one ngspice run each
-     - 1 s a sample, 41 s in all
-     - in the 3 min above
+     - 17 s
+     - 5
+     - 86 s
    * - nqs
-     - ``bin/burlix nqs`` on the extracted cell at tt
-     - 3 ngspice runs, the last of which does not start
-     - 27 s
-     - in the 6 min above
-   * - biasstart
-     - ``bin/burlix biasstart CORNER`` on the extracted bias cell
-     - 5 corners at 3 temperatures, one transient of 180 us each
-     - about 30 s a point
-     - not planned
+     - 20 s
+     - 1
+     - 20 s
+   * - imbalance, one sample with the bias cell
+     - 3 s
+     - 80 (40 at tt, 40 at ss_cold)
+     - 240 s
    * - biascur
-     - ``bin/burlix biascur CORNER`` on the extracted bias cell
-     - 5 corners at 3 temperatures, one operating point and the bias law each
-     - about 12 s a point
-     - not planned
+     - 7 s
+     - 15
+     - 107 s
    * - biasline
-     - ``bin/burlix biasline`` on the extracted bias cell at tt
-     - 3 transients of 200 us
-     - about 2 min
-     - not planned
-   * - biasmismatch
-     - ``bin/burlix biasmismatch`` on the extracted bias cell
-     - 40 mismatch samples at tt, one operating point each
-     - 10 s a sample, about 7 min in all
-     - not planned
-   * - faults
-     - sign-off's fault runs
-     - 4 entries, 3 caught (bias_net_open, cut_spacing, detector_bias_quarter_detbias, which reruns detbias at all five corners)
-     - 948 s on two cores, 1,616 s on six with the search of nine biases
-     - 12 min of CPU
+     - 26 s
+     - 1
+     - 26 s
+   * - biasstart
+     - 24 to 36 s
+     - 15
+     - 450 s
+   * - biasmismatch, one sample
+     - 5 s
+     - 40
+     - 212 s
 
-``.ci/run`` took 1,815 s in all on a clean clone held to two cores before the bias cell came, of which the specification rows took 578 s and the fault runs 948 s. The bias cell adds about 6 minutes of sizing and about 17 minutes of CPU in its sign-off benches, which the one-core times above come from (a sign-off run on six cores and single runs on one), so the whole run is expected near 55 minutes on two cores. The bias benches first read their currents from settling transients at every point, which would have taken most of an hour of CPU, so the currents and mismatch benches now solve operating points, and only the start-up and supply benches simulate in time.
+Projection for the chain
+------------------------
 
-detbias is the dearest bench. It simulates three copies of the extracted cell for 70 ns at 10 ps (seven biases of ten periods), and since release 0.2 the load's stacks run at their bias current, because with the load's input tied off the nets inside the stacks float and the operating point of the extracted cell failed. With the load running, the KLU solver cut the time step below 1 ps at ss_cold and fs and a corner took hours, so the search uses ngspice's own sparse solver. With nine biases of twelve periods it took five to six minutes a corner, and the fault entry detector_bias_quarter_detbias reruns all five corners one after another, which would have left too little of the 60 minutes. The search was therefore cut to seven biases averaged over eight periods, about three minutes a corner. The carrier and noise benches keep KLU. Each ngspice run sets num_threads to 1, because ngspice otherwise loads OSDI devices on two threads. The times above are from one sign-off run on six cores, with the five benches of a kind in parallel, and the detbias time from the shortened search on the extracted netlist, five corners in parallel.
+The chain's benches are not built yet. The table gives the runs that sign-off will make of each, as the specification and the plan set them, and the CPU time that one run may take so that CI stays within 40 minutes on two cores. It leaves 15 minutes of wall time, 1,800 CPU seconds on two cores, of which the DRC, LVS and extraction of the amplifier, canceller, comparator and top cell take about 150 s.
 
-The plan's budget for the pattern, power-up and no-carrier runs is still unspent, because those benches are not built yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Cost per run to fit
+     - CPU in CI
+   * - pattern
+     - 5 corners, 2 stretch rows at tt and the 5 runs of the detector fault entry
+     - 40 s
+     - 480 s
+   * - powerup
+     - 5 corners at 3 temperatures
+     - 15 s
+     - 225 s
+   * - falsewake
+     - 120 samples (40 each at tt, ss_cold and ff_hot)
+     - 3 s
+     - 360 s
+   * - longcarrier
+     - 2 (tt and ff_hot)
+     - 45 s
+     - 90 s
+   * - equivalence
+     - 5 corners
+     - 20 s
+     - 100 s
+   * - detbias_top
+     - 5 corners
+     - 60 s
+     - 300 s
+   * - supply, hysteresis, noise and trnoise
+     - about 35
+     - 3 s
+     - 105 s
+   * - in all
+     -
+     -
+     - 1,660 s
+
+The plan's first table allowed 3 minutes of CPU for each pattern run, 30 s for each power-up run and 5 s for each false-wake sample, which would take the run to about 57 minutes on two cores. That fits the 60-minute limit with no room, so each of these benches comes with a short form that meets the cost above: the pattern and false-wake runs drive their ones with the rectified current that the equivalence bench proves, and limit their noise to the chain's noise bandwidth, and detbias_top searches three biases around the peak that detbias found. A bench that breaks its cost is made shorter in the same ways, never dropped, and this table is updated with its measured time when it lands.

@@ -208,7 +208,7 @@ Two more findings of that review, on the imbalance and on CI's time, are covered
    * - 33
      - A clean ``.ci/run`` held to two cores took 81.7 minutes, 2,004 s of it in the fault runs, because the detbias fault entry reran detbias at all five corners one after another, and the sizing took 12 minutes on one core.
      - detbias searches five biases, each a run of its own from its operating point with two copies, one period to settle and three to average, all five at once, which takes 84 s of CPU a corner against 342 s. ``make study`` and ``make size`` run their independent points one process per core, and the bias cell's operating points go straight to gmin stepping. .ci/run times every step, and doc/ci_budget.rst records them with a projection for the chain's benches.
-     - doc/ci_budget.rst and the CI time of every landing. Sign-off's fault entry can't choose its corners, and the pattern entry that could replace the detbias one waits for the pattern bench.
+     - doc/ci_budget.rst and the CI time of every landing. ``bash .ci/run`` on a clean clone held to two cores now takes 1,486 s, with 765 s of specification rows and 236 s of fault runs. Sign-off's fault entry can't choose its corners, so the detbias fault entry still runs all five, at once, and the pattern entry that could replace it waits for the pattern bench.
 
 Repairs after the review of the budget release
 ----------------------------------------------
