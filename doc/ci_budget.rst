@@ -142,4 +142,4 @@ The chain's benches are not built yet. The table gives the runs that sign-off wi
      -
      - 1,660 s
 
-The plan's first table allowed 3 minutes of CPU for each pattern run, 30 s for each power-up run and 5 s for each false-wake sample, which would take the run to about 57 minutes on two cores. That fits the 60-minute limit with no room, so each of these benches comes with a short form that meets the cost above: the pattern and false-wake runs drive their ones with the rectified current that the equivalence bench proves, and limit their noise to the chain's noise bandwidth, and detbias_top searches three biases around the peak that detbias found. A bench that breaks its cost is made shorter in the same ways, never dropped, and this table is updated with its measured time when it lands.
+At the plan's first costs per run, 3 minutes of CPU for each pattern run, 30 s for each power-up run, 5 s for each false-wake sample and the plan's minutes for the rest, the same runs would take about 4,000 CPU seconds. With the 150 s of the new cells' DRC, LVS and extraction, that is about 2,070 s on two cores, which would bring the whole run to about 59 minutes, with no room left under the limit. Each of these benches must therefore land with a short form that meets the cost above. The plan names the means. The pattern and false-wake runs drive their ones with the rectified current that the equivalence bench proves and limit their noise to the chain's noise bandwidth, and detbias_top can search three biases around the peak that detbias found. A bench that breaks its cost is made shorter in these ways, never dropped, and this table takes its measured time when it lands.
