@@ -88,10 +88,10 @@ The table gives the CPU time of one run of each sign-off bench on the extracted 
      - 26 s
      - 1
      - 26 s
-   * - biasstart
-     - 24 to 36 s
+   * - biasstart, a ramp to 400 us
+     - 44 to 65 s
      - 15
-     - 450 s
+     - 840 s
    * - biasmismatch, one sample
      - 5 s
      - 40

@@ -240,3 +240,17 @@ The same review found these faults in Burlix, each with a failing case.
    * - noise-transresistance in tests/detnoise.test said that the transresistance matched RT within 3 % and checked 10 %. The detector's and the load's output resistance lie in parallel with RT, so the transresistance is about 7 % below it.
      - The test says what it checks: below RT, and within 10 % of it.
      - noise-transresistance, and detnoise-step, which takes the resistance at vd from an injected current.
+
+Repairs to the bias cell's start-up bench
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 32
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - biasstart added 10 fF per node and stopped at the window, so windows read up to 52 % long and the dip near 200 us went unseen.
+     - It adds none and runs to 400 us.
+     - bias-startup-dip-* and bias-gate-tau-second.

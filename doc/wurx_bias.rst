@@ -78,9 +78,9 @@ The comparator's threshold is ith through a resistor matched to the detector's t
 Start-up and acquisition
 ------------------------
 
-The core itself starts within about 10 us of the ramp's end. The outputs that the NMOS mirror serves take far longer, so the bias_startup row is not met: on the extracted cell of the committed sizes every output settles within 1 % only 75 to 105 us after the ramp begins, against 30 us (``bin/burlix biasstart CORNER --netlist`` on sign-off's extracted netlist at every corner and temperature, where the window ends 93 to 140 us after the ramp and covers 12.2 to 18.0 gate time constants). The NMOS mirror's stacks are 50 um long, as the 1 % rule asks at the diode's low current density, so their gates hold about 10 pF, and the 69 nA feed from pg charges them slowly. A larger feed would cost supply current beyond the cell's 0.6 uA, so the next step is a start-up path that also charges gn, or a shorter NMOS stack at a higher feed current. The row stays listed in signoff/pending with these figures. The acquisition window still covers the slow start at every corner, because the timer counts from the same ramp.
+The core itself starts within about 10 us of the ramp's end. The outputs that the NMOS mirror serves take far longer, because the mirror's stacks are 50 um long, as the 1 % rule asks at the diode's low current density, so their gates hold about 10 pF, and the 69 nA feed from pg charges them slowly. The outputs are within 1 % of their final values when acq falls. The timer then pulls every output down by more than 1 % as CT nears the supply, so the outputs settle only after the window. The bias_startup row is therefore not met: on the extracted cell every output stays within 1 % of its final current only 178 to 255 us after the ramp begins, against 30 us, and the window ends 74 to 117 us after it (the table below). A larger feed would cost supply current beyond the cell's 0.6 uA, so the fix needs a start-up path that also charges gn or a shorter NMOS stack at a higher feed current, and the timer's latch and dump of the plan, which keep MPT in saturation after the window. The row stays listed in signoff/pending with these figures.
 
-The timer's window must cover ten time constants of the detector's gate with the feed bypassed and 20 pF at rf, and end within 150 us. The gate's time constant is that capacitance over the replica's conductance, so the detector cell study now asks for ten time constants within 75 us at tt, which needs a replica of the detector's own current (see doc/detector_study.rst). The sizing aims the window at the geometric mean of the longest ten time constants and 150 us.
+The timer's window must cover ten time constants of the detector's gate with the feed bypassed and 20 pF at rf, and end within 150 us. The bench's time constant is the gate's settling time constant: the time that the gate's error against its final value takes to fall from 20 mV to 2 mV, over ln 10. It follows the reference as it settles, so it is longer than 20 pF over the conductance at rf, 4.90 us against 4.38 us on the schematic at tt (test bias-gate-tau-second). The sizing aims the window at the geometric mean of 150 us and the longest ten of the smaller time constants, those of the detector cell study, which asks for ten within 75 us at tt and so needs a replica of the detector's own current (see doc/detector_study.rst). At ff_hot the window is short and the settling slow, and it covers only 9.7 to 9.8 settling time constants, so the acquisition_window_taus row stays listed in signoff/pending until the timer is sized again.
 
 Benches
 -------
@@ -100,13 +100,13 @@ Sign-off runs four benches on the extracted cell, and you can run each on the sc
      - operating points started near the running state at 1.0, 1.2 and 1.3 V
      - the largest change of an output at 1.0 and at 1.3 V from its value at 1.2 V
    * - biasstart
-     - a 10 us supply ramp from the zero-current state to 180 us
-     - time until every output stays within 1 % of its value at the window's end, the end of the window, the gate's time constant and the window in time constants, the gate's error at the window's end
+     - a 10 us supply ramp from the zero-current state to 400 us, with no capacitance added to any node
+     - time until every output stays within 1 % of its mean over the last 20 us, the end of the window, the gate's settling time constant and the window in those time constants, the gate's error at the window's end
    * - biasmismatch
      - one mismatch sample, as an operating point started near the running state
      - each output current, the replica's error in steps
 
-The currents, supply and mismatch benches start their operating points near the running state and go straight to gmin stepping, because from rest gmin and source stepping failed at ss_cold, and the start-up bench proves that the cell leaves rest. The supply bench first settled the cell for 200 us from a ramp, which read the outputs inside the timer's dip after the window and cost 213 s of CPU on the extracted cell at tt against 26 s. On the extracted cell at tt its operating points give a change of 12.1 % at 1.0 V, against 11.9 % from the transient. The sizing trims and checks the outputs at the same operating points. It first read them from a supply ramp settled for 200 us, inside the timer's dip, which made every output width about 1 % wider than the steady state asks, and its 30 checks took 210 s of the sizing's 418 s on two cores. The start-up figures are read before the window ends, because the edge of acq couples into the outputs for a few nanoseconds. Under sign-off the mismatch bench runs one sample a run, and on the plain path it draws the seeds 1 to 40 and prints the mean and sigma of each figure.
+The currents, supply and mismatch benches start their operating points near the running state and go straight to gmin stepping, because from rest gmin and source stepping failed at ss_cold, and the start-up bench proves that the cell leaves rest. The supply bench first settled the cell for 200 us from a ramp, which read the outputs inside the timer's dip after the window and cost 213 s of CPU on the extracted cell at tt against 26 s. On the extracted cell at tt its operating points give a change of 12.1 % at 1.0 V, against 11.9 % from the transient. The sizing trims and checks the outputs at the same operating points. It first read them from a supply ramp settled for 200 us, inside the timer's dip, which made every output width about 1 % wider than the steady state asks, and its 30 checks took 210 s of the sizing's 418 s on two cores. Under sign-off the mismatch bench runs one sample a run, and on the plain path it draws the seeds 1 to 40 and prints the mean and sigma of each figure.
 
 Rows
 ----
@@ -124,7 +124,7 @@ Rows
      - biasstart.window_us at every corner and temperature
      - at most 150 us
    * - acquisition_window_taus
-     - biasstart.gate_taus at every corner and temperature
+     - biasstart.gate_taus, the window from the reference's start in the gate's settling time constants, at every corner and temperature
      - at least 10
    * - replica_steps
      - biascur.replica_steps at every corner and temperature
@@ -151,7 +151,7 @@ Results
 
 The table is from the sign-off run of ``bash .ci/run`` on the committed sizes, at every corner and temperature. The report refuses a run that lacks a point or whose logs give another digest of the cell than its files give now (README.md), so the table always comes from one whole run of the cell as it stands.
 
-tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. It checks the law fit with the worst point first and last, the mirrors' mismatch as the sum of the kit's threshold and current-factor terms, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
+tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, a dip after the window just past and just within 1 %, an output whose value at the window's end is not its final one, an output still moving at the end of the run, too few points at the end, a kick of irep past half its final current before the core starts, irep below half when the window ends, the gate's crossings interpolated between points, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. On the schematic at tt each fallback of the ramp's integration gives the first attempt's start-up and window within 2 % (bias-ramp-attempts), and the gate's settling time constant lies between 1 and 1.5 times the time constant of the impedance at rf with acq held high (bias-gate-tau-second). It checks the law fit with the worst point first and last, the mirrors' mismatch as the sum of the kit's threshold and current-factor terms, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
 
 Datasheet
 ---------

@@ -6,19 +6,28 @@ namespace import -force tcltest::*
 #
 # Every output rises at its own time and settles exponentially, acq follows
 # the supply until the window ends, and the gate follows the replica with
-# its own time constant from the reference's start.
+# its own time constant from the reference's start. A dip moves one output
+# by a fraction of its current from one time to another.
 proc bias_ramp {args} {
     set settings [dict merge {settle_us {8 8 8 8 8 8 8} final {7e-7 3.5e-7 6e-8 2.5e-7 2.5e-7 1e-7 5e-8}
-        window_us 100 reference_us 6 tau_us 5 gate 0.47 stop_us 180 acq_high 1} $args]
+        window_us 100 reference_us 6 tau_us 5 gate 0.47 stop_us 400 acq_high 1 dip {}} $args]
     dict with settings {}
     set names {irep iload ith iamp1 iamp2 icomp icanc acq gate supply}
     set rows {}
-    for {set k 0} {$k <= 1800} {incr k} {
+    for {set k 0} {$k <= 4000} {incr k} {
         set time [expr {$k * 0.1e-6}]
         set row {}
+        set index 0
         foreach settle $settle_us current $final {
             set value [expr {$time < 1e-6 * $settle ? $current * 0.5 * $time / (1e-6 * $settle) : $current}]
+            if {[llength $dip] == 4} {
+                lassign $dip output depth from to
+                if {$index == $output && $time >= 1e-6 * $from && $time < 1e-6 * $to} {
+                    set value [expr {$value * (1 - $depth)}]
+                }
+            }
             lappend row $time $value
+            incr index
         }
         set supply [expr {min(1.2, 1.2 * $time / 10e-6)}]
         set acq [expr {$acq_high && ($window_us eq "" || $time < 1e-6 * $window_us) ? $supply : 0.0}]
@@ -26,7 +35,7 @@ proc bias_ramp {args} {
         set level [expr {$gate * (1 - exp(-$since / (1e-6 * $tau_us)))}]
         lappend row $time $acq $time $level $time $supply
         lappend rows $row
-        if {$time >= 1e-6 * $stop_us} break
+        if {$time >= 1e-6 * $stop_us - 1e-12} break
     }
     return [list $names $rows]
 }
@@ -55,6 +64,56 @@ foreach {name settle} {
         format %.1f [list [dict get [bias_figures settle_us $settle] startup_us]]] -result 31.0
 }
 
+# Read a dip after the window
+#
+# The timer's capacitor nears the supply after the window and every output
+# dips again, so the start-up ends only once the dip is over.
+foreach {name dip result} {
+    past   {5 0.011 180 209.7} 209.7
+    within {5 0.009 180 209.7} 8.0
+} {
+    test bias-startup-dip-$name "a dip of [expr {100 * [lindex $dip 1]}] % after the window gives $result us" -body [list \
+        format %.1f [list [dict get [bias_figures dip $dip] startup_us]]] -result $result
+}
+
+test bias-startup-final {the final current is the run's end, not the window's} -body {
+    format %.1f [dict get [bias_figures dip {0 0.02 50 150}] startup_us]
+} -result 150.0
+
+test bias-startup-late {an output still outside 1 % in the run's last 20 us is refused} -body {
+    bias_figures dip {1 0.02 385 395}
+} -returnCodes error -match glob -result {*iload current was still outside 1 %*}
+
+test bias-startup-sparse {a run with too few points in its last 20 us is refused} -body {
+    lassign [bias_ramp] names rows
+    set kept {}
+    foreach row $rows {
+        if {[lindex $row 0] < 380e-6 || [lindex $row 0] > 399.85e-6} { lappend kept $row }
+    }
+    ::wurx::bias::startup_figures $names $kept
+} -returnCodes error -match glob -result {*too few for a final value*}
+
+# Interpolate the gate's crossings
+foreach {name before after result} {
+    between  {1.0 0.03} {2.0 0.01} 1.50
+    quarter  {1.0 0.05} {2.0 0.01} 1.75
+    first    {}         {2.0 0.01} 2.00
+    rising   {1.0 0.01} {2.0 0.03} 2.00
+} {
+    test bias-crossing-$name "a falling error crosses 20 mV at $result ($name)" -body [list \
+        format %.2f [list [::wurx::bias::crossing $before $after 0.02]]] -result $result
+}
+
+# Find the reference's start past the start-up kick
+test bias-reference-kick {a kick of irep past half its final current before the core starts is not the reference's start} -body {
+    set figures [bias_figures settle_us {40 8 8 8 8 8 8} reference_us 40 dip {0 -9 5 6}]
+    list [format %.1f [dict get $figures reference_us]] [format %.1f [dict get $figures gate_taus]]
+} -result {40.0 12.0}
+
+test bias-reference-late {irep below half its final current when the window ends is refused} -body {
+    bias_figures settle_us {120 8 8 8 8 8 8}
+} -returnCodes error -match glob -result {*irep was below half its final current when the window ended*}
+
 test bias-window-just-past {a window that ends at 150.1 us reads so} -body {
     format %.1f [dict get [bias_figures window_us 150.1] window_us]
 } -result 150.1
@@ -69,7 +128,7 @@ test bias-window-never {acq that never rises is refused} -body {
 
 test bias-never-started {an output that ends at zero is refused} -body {
     bias_figures final {7e-7 0 6e-8 2.5e-7 2.5e-7 1e-7 5e-8}
-} -returnCodes error -match glob -result {*iload current is 0 A when the window ends*}
+} -returnCodes error -match glob -result {*iload current is 0 A at the end of the run*}
 
 test bias-gate-unsettled {a gate that is still settling at the window's end is refused} -body {
     bias_figures tau_us 60
@@ -280,22 +339,57 @@ test bias-supply-second {the currents bench's supply counts ith once and irep no
     list [expr {abs([dict get $figures supply_ua] / $hand - 1) < 1e-6}] [expr {[dict get $figures ith_na] > 20}]
 } -result {1 1}
 
-# Compare the ramp's first-order rule with the second-order one
+# Compare the ramp's integration attempts
 #
-# The start-up bench falls back to the first-order gear rule where the
-# second-order one collapses its time step, so both must give the same
-# figures where both run, here on the schematic at tt.
-test bias-ramp-order {the first-order ramp gives the second-order start-up and window within 2 %} -body {
-    set folder build/tests/bias-ramp
+# The start-up bench falls back to a smaller step limit and then to the
+# first-order gear rule where the time step collapses, so each fallback must
+# give the first attempt's figures where both run, here on the schematic at
+# tt.
+proc ramp_figures {folder attempt} {
     set header [::burlix::kit::header [::burlix::kit::corner [::burlix::kit::corners [dict get $::design limits]] tt]]
     set netlist [::burlix::read_text build/netlist/wurx_bias.spice]
     set detector [::burlix::read_text build/netlist/wurx_detector.spice]
-    set second [::wurx::bias::startup_figures {*}[::wurx::bias::ramp $header $netlist $detector $folder/second]]
-    set first [::wurx::bias::startup_figures {*}[::wurx::bias::ramp $header $netlist $detector $folder/first 1]]
-    puts [format "tests: start-up %.2f against %.2f us, window %.2f against %.2f us, gate %.1f against %.1f time constants" \
-        [dict get $first startup_us] [dict get $second startup_us] [dict get $first window_us] \
-        [dict get $second window_us] [dict get $first gate_taus] [dict get $second gate_taus]]
-    list [expr {abs([dict get $first startup_us] / [dict get $second startup_us] - 1) < 0.02}] \
-        [expr {abs([dict get $first window_us] / [dict get $second window_us] - 1) < 0.02}] \
-        [expr {abs([dict get $first gate_taus] / [dict get $second gate_taus] - 1) < 0.05}]
-} -result {1 1 1}
+    return [::wurx::bias::startup_figures {*}[::wurx::bias::ramp $header $netlist $detector $folder [list $attempt]]]
+}
+
+test bias-ramp-attempts {each fallback of the ramp gives the first attempt's start-up and window within 2 %} -body {
+    set attempts $::wurx::bias::ramp_attempts
+    set first [ramp_figures build/tests/bias-ramp/attempt-1 [lindex $attempts 0]]
+    set agree {}
+    foreach index {2 3} {
+        set other [ramp_figures build/tests/bias-ramp/attempt-$index [lindex $attempts $index-1]]
+        puts [format "tests: %s gives start-up %.2f against %.2f us, window %.2f against %.2f us, gate %.2f against %.2f time constants" \
+            [lindex $attempts $index-1 0] [dict get $other startup_us] [dict get $first startup_us] \
+            [dict get $other window_us] [dict get $first window_us] [dict get $other gate_taus] [dict get $first gate_taus]]
+        lappend agree [expr {abs([dict get $other startup_us] / [dict get $first startup_us] - 1) < 0.02}] \
+            [expr {abs([dict get $other window_us] / [dict get $first window_us] - 1) < 0.02}] \
+            [expr {abs([dict get $other gate_taus] / [dict get $first gate_taus] - 1) < 0.05}]
+    }
+    set agree
+} -result {1 1 1 1 1 1}
+
+# Compare the gate's time constant with the rf node's impedance
+#
+# The bench fits the gate's fall from 20 mV to 2 mV of its final value,
+# which follows the reference as it settles and so lasts somewhat longer
+# than the small-signal time constant. Hold acq at the supply, which closes
+# the bypass, and find the -3 dB point of the impedance at rf with its
+# 20 pF. A factor of 2 either way, or a fit of the wrong edge, falls outside
+# the bounds.
+test bias-gate-tau-second {the gate's fitted time constant lies within 1 to 1.5 times the rf node's} -body {
+    set header [::burlix::kit::header [::burlix::kit::corner [::burlix::kit::corners [dict get $::design limits]] tt]]
+    set netlist [::burlix::read_text build/netlist/wurx_bias.spice]
+    set detector [::burlix::read_text build/netlist/wurx_detector.spice]
+    set lines [::wurx::bias::load_lines $netlist $detector "{vdd}"]
+    lappend lines "vhold acq 0 {vdd}" "iprobe 0 rf dc 0 ac 1" [::wurx::bias::running_state x1] \
+        ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 noopiter" .control op "ac dec 40 1 100meg" \
+        "meas ac resistance find vm(rf) at=10" "let level = resistance / sqrt(2)" \
+        "meas ac corner when vm(rf)=\$&level" "let tau = 1 / (2 * pi * corner)" "echo tau = \$&tau" .endc
+    set deck [::burlix::ngspice::deck "wurx_bias gate time constant" $header [list $netlist $detector [join $lines \n]]]
+    set small [dict get [::burlix::ngspice::run build/tests/bias-gate-tau $deck {tau}] tau]
+    set fit [ramp_figures build/tests/bias-gate-tau/ramp [lindex $::wurx::bias::ramp_attempts 0]]
+    set ratio [expr {1e-6 * [dict get $fit gate_tau_us] / $small}]
+    puts [format "tests: gate time constant %.2f us fitted, %.2f us from the impedance at rf, ratio %.2f" \
+        [dict get $fit gate_tau_us] [expr {1e6 * $small}] $ratio]
+    expr {$ratio > 1.0 && $ratio < 1.5}
+} -result 1

@@ -29,7 +29,7 @@ proc report_runs {name {detector ""} {bias ""}} {
         report_log $runs detnoise $corner wurx_detector $detector {noise_uv 160 step_mv 1.9 step_over_noise 11.9}
         foreach temp {-40 27 85} {
             report_log $runs biasstart ${corner}_temp_$temp wurx_bias $bias \
-                {startup_us 80 window_us 110 gate_tau_us 6.5 gate_taus 14}
+                {startup_us 80 window_us 110 gate_tau_us 6.5 gate_taus 14 gate_error_uv 150}
             report_log $runs biascur ${corner}_temp_$temp wurx_bias $bias \
                 {replica_steps 0.3 supply_ua 0.45 irep_na 700 iload_na 350 ith_na 57}
         }
@@ -123,6 +123,13 @@ test report-missing-figure {a log without a figure is refused, naming the log} -
 } -body {
     report_make $runs
 } -returnCodes error -match glob -result {*printed no value for gate_taus (in build/tests/report/missing_figure/spec/biasstart/tt_temp_27/command.log)*}
+
+test report-missing-gate-error {a start-up log without the gate's error is refused, naming the log} -setup {
+    set runs [report_runs missing_gate_error]
+    report_log $runs biasstart tt_temp_27 wurx_bias [::wurx::digest wurx_bias] {startup_us 80 window_us 110 gate_tau_us 6.5 gate_taus 14}
+} -body {
+    report_make $runs
+} -returnCodes error -match glob -result {*printed no value for gate_error_uv (in build/tests/report/missing_gate_error/spec/biasstart/tt_temp_27/command.log)*}
 
 # Refuse a run made before the cell changed
 #

@@ -13,7 +13,23 @@ namespace eval ::wurx::bias {
     # judge the outputs against the detector's bias law.
     variable signoff_inputs {build/netlist/wurx_bias.spice build/netlist/wurx_detector.spice
         build/design/detector_bias.tcl layout/wurx_bias.tcl layout/magic.tcl}
-    variable bench_settings {outputs targets window_limit step seeds}
+    variable bench_settings {outputs targets window_limit run_end final_span step seeds}
+
+    # Run the start-up bench past the timer's settling
+    variable run_end 400e-6
+    variable final_span 20e-6
+
+    # Try the start-up ramp's integration in this order
+    #
+    # Each gives a label, the simulator's options, the print step and the
+    # step limit. The trapezoidal rule rang on iload at ff_hot and -40 degC
+    # on the extracted cell, 2.4 % from one point to the next to the end of
+    # the run.
+    variable ramp_attempts {
+        {"gear rule, 0.2 us step limit" {method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7} 0.1u 0.2u}
+        {"gear rule, 0.1 us step limit" {method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7} 0.05u 0.1u}
+        {"first-order gear rule, 0.1 us step limit" {method=gear maxord=1 reltol=1e-4 abstol=1e-14 vntol=1e-7} 0.05u 0.1u}
+    }
 }
 
 # Read a header's temperature
@@ -230,39 +246,62 @@ proc ::wurx::bias::line_change {nominal moved} {
 
 # Ramp the supply and record the outputs
 #
-# Stop 30 us after the window's limit, which leaves the feed time to take
-# over the gate once the bypass opens. Give every node 10 fF, because with
-# 1 fF the time step collapsed at rf as the bypass opened on the extracted
-# cell at ss_cold and -40 degC, and looser tolerances or the trapezoidal
-# rule moved the collapse to other corners. The extra capacitance lengthens
-# the window by up to 7 %. Where the time step still collapses at that
-# edge, as it did at tt and -40 degC for one sizing, run again with the
-# first-order gear rule, which changes no node of the circuit and took
-# 2.7 times as long.
-proc ::wurx::bias::ramp {header netlist detector folder {order 2}} {
-    variable outputs
+# Run to 400 us, because CT nears the supply about a hundred microseconds
+# after the window, MPT then leaves saturation and every output dips again
+# before it settles. Add no capacitance to any node. Where the time step
+# collapses, run again with a smaller step limit and then with the
+# first-order gear rule, which change no node of the circuit.
+proc ::wurx::bias::ramp {header netlist detector folder {attempts ""}} {
+    variable run_end
+    variable ramp_attempts
+    if {$attempts eq ""} { set attempts $ramp_attempts }
+    return [transient $header $netlist $detector $folder $run_end $attempts]
+}
+
+# Ramp a sizing trial
+#
+# The timer's sizing keeps the ramp by which the committed CT was sized. It
+# gives every node 10 fF and stops 30 us after the window's limit. On the
+# schematic at tt the 10 fF lengthen the window from 83.9 to 91.7 us, about
+# as much as the layout's own capacitance does on the extracted cell, whose
+# window is 92.1 us without added capacitance.
+proc ::wurx::bias::trial_ramp {header netlist detector folder} {
     variable window_limit
-    set stop [expr {$window_limit + 30e-6}]
+    set options {reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14}
+    return [transient $header $netlist $detector $folder [expr {$window_limit + 30e-6}] [list \
+        [list "second-order gear rule with 10 fF on every node" $options 0.1u 0.5u] \
+        [list "first-order gear rule with 10 fF on every node" "$options maxord=1" 0.1u 0.5u]]]
+}
+
+# Run a supply ramp
+#
+# Try each attempt in turn, a label, the simulator's options, the print
+# step and the step limit, and go on to the next only where the time step
+# collapsed.
+proc ::wurx::bias::transient {header netlist detector folder stop attempts} {
+    variable outputs
     set lines [load_lines $netlist $detector "pwl(0 0 10u {vdd})" 1]
     set columns {}
     dict for {name kind} $outputs {
         lappend columns i(vsense_$name)
     }
     lappend columns v(acq) v(rf) v(vdd)
-    set options ".options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear cshunt=1e-14"
-    set control [list .control "tran 0.1u $stop 0 0.5u" "wrdata ramp.txt [join $columns]" "echo ramped = 1" .endc]
-    set deck [::burlix::ngspice::deck "wurx_bias start-up" $header \
-        [list $netlist $detector [join [concat $lines [list $options] $control] \n]]]
-    if {$order == 1 || [catch {::burlix::ngspice::run $folder $deck {ramped}} message]} {
-        if {$order != 1 && ![string match "*Timestep too small*" $message]} {
+    set message ""
+    foreach attempt $attempts {
+        lassign $attempt label options step limit
+        puts "burlix: the ramp runs with the $label"
+        set control [list ".options $options" .control "tran $step $stop 0 $limit" \
+            "wrdata ramp.txt [join $columns]" "echo ramped = 1" .endc]
+        set deck [::burlix::ngspice::deck "wurx_bias start-up, $label" $header \
+            [list $netlist $detector [join [concat $lines $control] \n]]]
+        if {![catch {::burlix::ngspice::run $folder $deck {ramped}} message]} {
+            return [read_ramp [file join $folder ramp.txt]]
+        }
+        if {![string match "*Timestep too small*" $message]} {
             error $message
         }
-        puts "burlix: the ramp runs with the first-order gear rule"
-        set deck [::burlix::ngspice::deck "wurx_bias start-up, first order" $header \
-            [list $netlist $detector [join [concat $lines [list "$options maxord=1"] $control] \n]]]
-        ::burlix::ngspice::run $folder $deck {ramped}
     }
-    return [read_ramp [file join $folder ramp.txt]]
+    error "burlix: the time step collapsed in every attempt at the ramp: $message"
 }
 
 # Read the ramp's columns
@@ -276,7 +315,9 @@ proc ::wurx::bias::read_ramp {path} {
     return [list $names $rows]
 }
 
-# Find the window's end and the reference's start
+# Find the window's end and irep's first rise past half its last value
+#
+# The timer's sizing extrapolates its capacitor from these two times.
 proc ::wurx::bias::window_times {names rows} {
     set last [lindex $rows end]
     set acq [expr {2 * [lsearch -exact $names acq] + 1}]
@@ -299,65 +340,114 @@ proc ::wurx::bias::window_times {names rows} {
     if {!$high} {
         error "burlix: acq was never high once the supply was up, so no acquisition window opened"
     }
-    if {$window eq "" || $reference eq ""} {
+    if {$window eq ""} {
         error "burlix: acq was still high when the run ended, so the window did not close"
+    }
+    if {$reference eq ""} {
+        error "burlix: irep was below half its final current when the window ended"
     }
     return [list $window $reference]
 }
 
-# Find the start-up figures
+# Find the reference's start
 #
-# An output has started once it stays within 1 % of its final value. The
-# window ends where acq falls through half the supply. The gate's time
-# constant comes from the time its error against its value at the end of the
-# run takes to fall from 20 mV to 2 mV within the window, because the first
-# part follows the reference as it starts.
-proc ::wurx::bias::startup_figures {names rows} {
-    lassign [window_times $names $rows] window reference
-    set closing ""
+# Take the time from which irep stays at or above half its final current
+# until the window ends, because the start-up circuit's kick carries irep
+# past half its final current for a few microseconds at some corners, up to
+# twice it at ss_cold and -40 degC, before the core has started.
+proc ::wurx::bias::reference_time {names rows final window} {
+    set replica [expr {2 * [lsearch -exact $names irep] + 1}]
+    set reference ""
     foreach row $rows {
         if {[lindex $row 0] >= $window} break
-        set closing $row
+        if {abs([lindex $row $replica]) < 0.5 * abs($final)} {
+            set reference ""
+        } elseif {$reference eq ""} {
+            set reference [lindex $row 0]
+        }
     }
+    if {$reference eq ""} {
+        error "burlix: irep was below half its final current when the window ended"
+    }
+    return $reference
+}
+
+# Find the start-up figures
+#
+# Each output's final current is its mean over the run's last 20 us, and it
+# has started once it stays within 1 % of that to the end of the run. The
+# window ends where acq falls through half the supply. The gate's settling
+# time constant comes from the time its error against its final value takes
+# to fall from 20 mV to 2 mV within the window, because the first part
+# follows the reference as it starts.
+proc ::wurx::bias::startup_figures {names rows} {
+    variable final_span
+    set end [lindex $rows end 0]
+    set tail {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $end - $final_span} { lappend tail $row }
+    }
+    if {[llength $tail] < 5} {
+        error "burlix: the run's last [format %.0f [expr {1e6 * $final_span}]] us hold [llength $tail] points, too few for a final value"
+    }
+    set finals {}
+    foreach name [concat [lrange $names 0 end-3] gate] {
+        set column [expr {2 * [lsearch -exact $names $name] + 1}]
+        set sum 0.0
+        foreach row $tail { set sum [expr {$sum + [lindex $row $column]}] }
+        dict set finals $name [expr {$sum / [llength $tail]}]
+    }
+    set window [lindex [window_times $names $rows] 0]
+    set reference [reference_time $names $rows [dict get $finals irep] $window]
 
     # Find each output's settling time
-    #
-    # Take each output's value just before the window ends as its final
-    # one, because the edge of acq couples into the outputs for a few
-    # nanoseconds, which is no part of the start.
     set started 0.0
     foreach name [lrange $names 0 end-3] {
         set column [expr {2 * [lsearch -exact $names $name] + 1}]
-        set final [lindex $closing $column]
+        set final [dict get $finals $name]
         if {abs($final) < 1e-12} {
-            error "burlix: the $name current is [format %.3g $final] A when the window ends, so the cell never started"
+            error "burlix: the $name current is [format %.3g $final] A at the end of the run, so the cell never started"
         }
         set settled ""
         foreach row $rows {
-            if {[lindex $row 0] >= $window} break
-            set value [lindex $row $column]
-            if {abs($value - $final) > 0.01 * abs($final)} { set settled "" } elseif {$settled eq ""} {
+            if {abs([lindex $row $column] - $final) > 0.01 * abs($final)} {
+                set settled ""
+            } elseif {$settled eq ""} {
                 set settled [lindex $row 0]
             }
+        }
+        if {$settled eq "" || $settled > $end - $final_span} {
+            error "burlix: the $name current was still outside 1 % of its final value in the run's last [format %.0f [expr {1e6 * $final_span}]] us"
         }
         set started [expr {max($started, $settled)}]
     }
 
-    # Fit the gate's time constant
+    # Fit the gate's settling time constant
+    #
+    # Interpolate each crossing between the points on either side, because
+    # the 0.2 us step limit would otherwise move the fit by up to 3 %.
     set rf [expr {2 * [lsearch -exact $names gate] + 1}]
-    set target [lindex $rows end $rf]
+    set target [dict get $finals gate]
     set early ""
     set late ""
+    set before ""
     foreach row $rows {
         set time [lindex $row 0]
         if {$time > $window || $time < $reference} continue
         set error [expr {abs([lindex $row $rf] - $target)}]
-        if {$error > 20e-3} { set early "" ; set late "" ; continue }
-        if {$early eq ""} { set early $time }
-        if {$late eq "" && $error <= 2e-3} { set late $time }
+        if {$error > 20e-3} {
+            set early ""
+            set late ""
+        } elseif {$early eq ""} {
+            set early [crossing $before [list $time $error] 20e-3]
+        }
+        if {$early ne "" && $late eq "" && $error <= 2e-3} {
+            set late [crossing $before [list $time $error] 2e-3]
+        }
+        set before [list $time $error]
     }
     if {$early eq "" || $late eq ""} {
-        error "burlix: the gate did not settle from 20 mV to 2 mV of its value within the window"
+        error "burlix: the gate did not settle from 20 mV to 2 mV of its final value within the window"
     }
     set tau [expr {($late - $early) / log(10.0)}]
     set residual ""
@@ -367,6 +457,18 @@ proc ::wurx::bias::startup_figures {names rows} {
     return [dict create startup_us [expr {1e6 * $started}] window_us [expr {1e6 * $window}] \
         reference_us [expr {1e6 * $reference}] gate_tau_us [expr {1e6 * $tau}] \
         gate_taus [expr {($window - $reference) / $tau}] gate_error_uv [expr {1e6 * $residual}]]
+}
+
+# Interpolate a falling error's crossing
+#
+# Give the later point's time where there is no earlier point or the error
+# did not fall through the level between the two.
+proc ::wurx::bias::crossing {before after level} {
+    lassign $after time error
+    if {$before eq ""} { return $time }
+    lassign $before earlier above
+    if {$above <= $level || $above <= $error} { return $time }
+    return [expr {$earlier + ($time - $earlier) * ($above - $level) / ($above - $error)}]
 }
 
 # Run the start-up bench
@@ -453,7 +555,7 @@ proc ::wurx::bias::report_signoff {design runs folder} {
             lappend points [dict get $corner name]_temp_$temp
         }
     }
-    lassign [::wurx::signoff_logs $runs wurx_bias biasstart $points {startup_us window_us gate_tau_us gate_taus}] - starts
+    lassign [::wurx::signoff_logs $runs wurx_bias biasstart $points {startup_us window_us gate_tau_us gate_taus gate_error_uv}] - starts
     lassign [::wurx::signoff_logs $runs wurx_bias biascur $points {replica_steps supply_ua irep_na iload_na ith_na}] - currents
     set rows {}
     foreach point $points {
@@ -461,14 +563,16 @@ proc ::wurx::bias::report_signoff {design runs folder} {
         set found [dict get $currents $point]
         lappend rows [list $point [format "%.1f us" [dict get $start startup_us]] \
             [format "%.1f us" [dict get $start window_us]] [format "%.2f us" [dict get $start gate_tau_us]] \
-            [format %.1f [dict get $start gate_taus]] [format %+.2f [dict get $found replica_steps]] \
+            [format %.1f [dict get $start gate_taus]] [format "%.0f uV" [dict get $start gate_error_uv]] \
+            [format %+.2f [dict get $found replica_steps]] \
             [format "%.1f nA" [dict get $found irep_na]] [format "%.1f nA" [dict get $found iload_na]] \
             [format "%.1f nA" [dict get $found ith_na]] [format "%.3f uA" [dict get $found supply_ua]]]
     }
     set path [file join $folder bias_signoff.rst]
     ::burlix::write_text $path [::wurx::detector::table \
         "bin/burlix report-signoff, from the biasstart and biascur logs of signoff run signoff/wurx.toml on the extracted cell" \
-        {Run {Start-up} Window {Gate time constant} {Window in time constants} {Replica error in steps} \
+        {Run {Start-up} Window {Gate settling time constant} {Window in time constants} {Gate error at the window's end} \
+            {Replica error in steps} \
             Replica Load Threshold {Cell supply}} $rows]
     puts "burlix: wrote $path"
 }

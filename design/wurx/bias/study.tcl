@@ -422,7 +422,7 @@ proc ::wurx::bias::size_timer {sizes target corner detector folder} {
     variable timer_side
     set header [::burlix::kit::header $corner]
     for {set pass 1} {$pass <= 6} {incr pass} {
-        lassign [ramp $header [variant_netlist $sizes $folder/netlist-$pass] $detector $folder/ramp-$pass] names rows
+        lassign [trial_ramp $header [variant_netlist $sizes $folder/netlist-$pass] $detector $folder/ramp-$pass] names rows
         lassign [window_times $names $rows] window start
         puts [format "burlix: timer pass %d gives %.1f us with %.1f um sides" $pass [expr {1e6 * $window}] \
             [dict get $sizes timer_cap_w]]
