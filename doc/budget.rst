@@ -28,7 +28,7 @@ Inputs
    * - Step at vd
      - the detbias step of the extracted cell at each corner (its search top, drain held), times the cell's transresistance at vd. At the other temperatures of a corner it is scaled by the rectified current at 1 GHz on the schematic, with the bias law found at that temperature
    * - Noise at vd
-     - the noise bench's output density of the cell from 1 Hz to 1 MHz at each corner and temperature, with 10 pF at rf
+     - the noise bench's output density of the cell from 1 Hz to 1 MHz at each corner and temperature, with 10 pF at rf, with ideal bias currents, without wurx_bias's own noise
    * - Imbalance
      - 40 seeds of the kit's mismatch sections on the schematic at tt
    * - First stage's noise
@@ -55,6 +55,6 @@ The search covers a gain of 34, 37 and 40 dB, a chain pole of 5 to 20 kHz and a 
 
 .. include:: tables/budget.rst
 
-Both inequalities hold at every corner and temperature with a spare of 4.6 dB or more, so no point is a risk. The spare is least at 85 degC, where the detector's step is smallest, and the noise term is most of E everywhere. The window of threshold over step in which both inequalities keep 3 dB is what the bias cell's threshold current must follow over process and temperature, and the bias sizing centres it there.
+Both inequalities hold at every corner and temperature with a spare of 4.6 dB or more, so no point is a risk. The bias cell's noise is not counted, and with it the noise at vd exceeds the detector_noise limits at every corner. The spare is least at 85 degC, where the detector's step is smallest, and the noise term is most of E everywhere. The window of threshold over step in which both inequalities keep 3 dB is what the bias cell's threshold current must follow over process and temperature, and the bias sizing centres it there.
 
 The canceller must trim 4 sigma of the detector cell's imbalance and of the chain's own offset referred to a current at vd, plus the imbalance's mean, whatever its sign. The sizing draws 40 seeds of the detector cell with ideal sources at tt and at ss_cold, where the spread is largest: a mean of -1.1 nA and 9.6 nA sigma at tt, and -1.5 nA and 12.2 nA at ss_cold on the schematic, so the trim is 50.8 nA at ss_cold against the 60 nA planned for the VI converter. The planned range and the larger mean give a limit of 14.5 nA sigma, which the detector_imbalance row holds. That row feeds the detector from wurx_bias, whose own ratio error is not in the budget's figure, and it is not met yet (doc/wurx_detector.rst). The limits of the detector_noise rows (10 Hz to 20 kHz at vd) come from scaling the cell's density at each point until the spare falls to 3 dB. A corner's limit is its noise at its own temperature times the least of its three scales. The sizing gives 218.1 uV at tt, 210.9 uV at sf, 225.0 uV at fs, 248.7 uV at ss_cold and 189.9 uV at ff_hot, against 160, 159, 161, 181 and 141 uV measured, and the rows hold 210 uV at tt, sf and fs, 248 uV at ss_cold and 189 uV at ff_hot. The area estimate from the sizes and the plan's items is 15,600 um² against the 20,000 um² limit.

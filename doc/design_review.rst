@@ -254,3 +254,17 @@ Repairs to the bias cell's start-up bench
    * - biasstart added 10 fF per node and stopped at the window, so windows read up to 52 % long and the dip near 200 us went unseen.
      - It adds none and runs to 400 us.
      - bias-startup-dip-* and bias-gate-tau-second.
+
+Corrections to the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 32
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The documents counted the detector's noise without wurx_bias's, and said that the window covered a slow supply ramp and the outputs' settling.
+     - They now say that neither holds.
+     - doc/wurx_detector.rst, doc/budget.rst and doc/wurx_bias.rst.

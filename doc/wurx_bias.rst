@@ -1,7 +1,7 @@
 wurx_bias
 =========
 
-wurx_bias makes every current of the receiver from one reference, so that no ideal source remains outside the testbenches. It gives the detector its replica current and load reference on the bias law, the comparator its threshold current, the gain stages, the comparator and the canceller their bias currents, and it holds the receiver in acquisition for a fixed time after power-up.
+wurx_bias makes every current of the receiver from one reference, so that no ideal source remains outside the testbenches. It gives the detector its replica current and load reference on the bias law, the comparator its threshold current, the gain stages, the comparator and the canceller their bias currents, and it holds the receiver in acquisition for a fixed time from the start of the supply's rise.
 
 The reference is a self-cascode core whose current is set by the inversion level of its own devices, not by a resistor. MS1 and MS2 share one gate (gs) and form a self-cascode of the detector's own device type and length. A weak-inversion pair (MA and MB, 32 fingers against one) makes a voltage close to n Ut ln(32) across MS1, and a PMOS mirror forces equal currents into the pair and the self-cascode. The self-cascode then runs at a fixed inversion level, and its current follows the specific current of the NMOS, as the detector's current at its d2Id/dVg2 peak does. All outputs are mirrored from the core, the sources through PMOS stacks from pg and the sinks through an NMOS diode (MND) fed from pg.
 
@@ -78,7 +78,9 @@ The comparator's threshold is ith through a resistor matched to the detector's t
 Start-up and acquisition
 ------------------------
 
-The core itself starts within about 10 us of the ramp's end. The outputs that the NMOS mirror serves take far longer, because the mirror's stacks are 50 um long, as the 1 % rule asks at the diode's low current density, so their gates hold about 10 pF, and the 69 nA feed from pg charges them slowly. The outputs are within 1 % of their final values when acq falls. The timer then pulls every output down by more than 1 % as CT nears the supply, so the outputs settle only after the window. The bias_startup row is therefore not met: on the extracted cell every output stays within 1 % of its final current only 178 to 255 us after the ramp begins, against 30 us, and the window ends 74 to 117 us after it (the table below). A larger feed would cost supply current beyond the cell's 0.6 uA, so the fix needs a start-up path that also charges gn or a shorter NMOS stack at a higher feed current, and the timer's latch and dump of the plan, which keep MPT in saturation after the window. The row stays listed in signoff/pending with these figures.
+irep, the reference, stays above half its final current from 10 to 37 us after the ramp begins (the biasstart logs of the sign-off run). The outputs that the NMOS mirror serves take far longer, because the mirror's stacks are 50 um long, as the 1 % rule asks at the diode's low current density, so their gates hold about 10 pF, and the 69 nA feed from pg charges them slowly. The outputs are within 1 % of their final values when acq falls. The timer then pulls every output down by more than 1 % as CT nears the supply, so the outputs settle only after the window. The bias_startup row is therefore not met: on the extracted cell every output stays within 1 % of its final current only 178 to 255 us after the ramp begins, against 30 us, and the window ends 74 to 117 us after it (the table below). A larger feed would cost supply current beyond the cell's 0.6 uA, so the fix needs a start-up path that also charges gn or a shorter NMOS stack at a higher feed current, and the timer's latch and dump of the plan, which keep MPT in saturation after the window. The row stays listed in signoff/pending with these figures.
+
+The window is measured on a 10 us supply ramp. The timer counts from the start of the ramp, so on a slow ramp (1 ms) acq falls before the supply is up and the receiver gets no acquisition. This lasts until the planned power-on reset is built.
 
 The timer's window must cover ten time constants of the detector's gate with the feed bypassed and 20 pF at rf, and end within 150 us. The bench's time constant is the gate's settling time constant: the time that the gate's error against its final value takes to fall from 20 mV to 2 mV, over ln 10. It follows the reference as it settles, so it is longer than 20 pF over the conductance at rf, 4.90 us against 4.38 us on the schematic at tt (test bias-gate-tau-second). The sizing aims the window at the geometric mean of 150 us and the longest ten of the smaller time constants, those of the detector cell study, which asks for ten within 75 us at tt and so needs a replica of the detector's own current (see doc/detector_study.rst). At ff_hot the window is short and the settling slow, and it covers only 9.7 to 9.8 settling time constants, so the acquisition_window_taus row stays listed in signoff/pending until the timer is sized again.
 

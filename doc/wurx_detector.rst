@@ -3,7 +3,7 @@ wurx_detector
 
 wurx_detector rectifies the carrier. A common-source NMOS (MDET) is biased at the peak of d2Id/dVg2, so that a carrier of peak amplitude A raises its average drain current by (A²/4) d2Id/dVg2. The drain works into an rppd transimpedance resistor (RT, about 1 MOhm) tied to vref, which sets the output resistance and turns the rectified current into a voltage step at vd. A PMOS load (MLOAD) carries the detector's DC current, so that no DC current flows in RT at balance. It mirrors its diode input (MLD) at 1:2, and both are stacks of two 10 um segments, because the load's own noise at vd was the largest part of the cell's noise (see Noise and imbalance). A cap_cmim bypass (CBYP, 2 pF) on the drain removes the carrier and puts the baseband pole near 80 kHz.
 
-The gate bias comes from a diode-connected replica (MREP), two segments in series of four fingers of the detector's size each, so that it carries the detector's own current at the detector's gate voltage. An rppd feed (RFEED, about 500 kOhm) carries the replica's voltage to the gate, and the carrier arrives at rf through the off-chip coupling network. An NMOS switch (MBYP) bypasses the feed while acq is high, during the start-up timer of wurx_bias, so that the gate settles through the replica alone at power-up. The replica is as large as it is so that ten time constants of that settling, with 20 pF at rf, fit within the timer's window (doc/wurx_bias.rst). The coupling capacitor must be 10 pF at least, because the feed's and the replica's noise reach the gate below the pole that it makes with the feed, and at most 20 pF. A second cap_cmim (CREP, 1 pF) holds the replica's node still against the carrier that comes back through the feed. Without it a 2 MHz carrier reached the replica at half its amplitude, and the replica's own rectification lowered the gate's bias so that the detector gave 7 % less than at 1 GHz.
+The gate bias comes from a diode-connected replica (MREP), two segments in series of four fingers of the detector's size each, so that it carries the detector's own current at the detector's gate voltage. An rppd feed (RFEED, about 500 kOhm) carries the replica's voltage to the gate, and the carrier arrives at rf through the off-chip coupling network. An NMOS switch (MBYP) bypasses the feed while acq is high, during the start-up timer of wurx_bias, so that the gate settles through the replica alone at power-up. The replica is as large as it is so that ten time constants of that settling, with 20 pF at rf, fit within the timer's window, which the extracted cells miss slightly at ff_hot (doc/wurx_bias.rst). The coupling capacitor must be 10 pF at least, because the feed's and the replica's noise reach the gate below the pole that it makes with the feed, and at most 20 pF. A second cap_cmim (CREP, 1 pF) holds the replica's node still against the carrier that comes back through the feed. Without it a 2 MHz carrier reached the replica at half its amplitude, and the replica's own rectification lowered the gate's bias so that the detector gave 7 % less than at 1 GHz.
 
 Ports
 -----
@@ -129,6 +129,8 @@ Noise and imbalance
 The chain sees the cell's own output noise and offset, not the detector's. Two benches measure them, and sign-off runs both on the extracted cell.
 
 ``bin/burlix detnoise CORNER`` runs .noise at vd with the cell's real load, ideal sources at irep and iload and 10 pF from rf to ground, the least coupling capacitor that the datasheet allows. It integrates the output noise from 10 Hz to 20 kHz and lists each device's share on the schematic (an extracted netlist numbers its devices, so its shares are not listed). The step at vd is the rectified current at 1 GHz with the drain held, times the cell's transresistance at vd from a transfer-function analysis. It prints both and their ratio, and it writes the density from 1 Hz to 1 MHz, which the chain sizing reads (doc/budget.rst).
+
+The ideal sources leave out wurx_bias's own output noise, which reaches vd through the replica and twice over through the load mirror. With irep and iload from wurx_bias, the noise at vd exceeds the detector_noise limits at every corner, so these limits do not yet give the receiver its 3 dB of spare.
 
 ``bin/burlix imbalance CORNER`` holds vd at vref and reads the current that the load gives beyond the detector, which RT would otherwise turn into an offset at vd. The cell takes irep, iload and acq from the schematic of wurx_bias in the same deck, so that both cells draw their mismatch in the same sample, and the bias cell's other outputs are held at typical node voltages. On the plain path it draws the kit's mismatch sections with the seeds 1 to 40 and prints the mean, the sigma and the sample farthest from zero. Under sign-off each sample is a run of its own, at tt and at ss_cold, and sign-off takes the sigma.
 
