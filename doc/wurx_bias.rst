@@ -151,7 +151,7 @@ Results
 
 .. include:: tables/bias_signoff.rst
 
-The table is from the sign-off run of ``bash .ci/run`` on the committed sizes, at every corner and temperature. The report refuses a run that lacks a point or whose logs give another digest of the cell than its files give now (README.md), so the table always comes from one whole run of the cell as it stands.
+The table is from the sign-off run of ``bash .ci/run`` on the committed sizes, at every corner and temperature. Sign-off's extraction names the nodes of the wire networks differently from one run to the next and joins some device terminals to other points of them, so three sign-off runs of the same files gave start-up and window times up to 0.2 us apart and gate errors at the window's end up to 17 uV apart, with every other figure of the table equal. The report refuses a run that lacks a point or whose logs give another digest of the cell than its files give now (README.md), so the table always comes from one whole run of the cell as it stands.
 
 tests/bias.test holds the start-up figures against ramps of known settling, window and gate time constant, with cases just past each limit, the latest output first and last, a dip after the window just past and just within 1 %, an output whose value at the window's end is not its final one, an output still moving at the end of the run, too few points at the end, a kick of irep past half its final current before the core starts, irep below half when the window ends, the gate's crossings interpolated between points, an open window, a window that never opened, an output that never started, a garbled or short record and a missing file. On the schematic at tt each fallback of the ramp's integration gives the first attempt's start-up and window within 2 % (bias-ramp-attempts), and the gate's settling time constant lies between 1 and 1.5 times the time constant of the impedance at rf with acq held high (bias-gate-tau-second). It checks the law fit with the worst point first and last, the mirrors' mismatch as the sum of the kit's threshold and current-factor terms, the threshold's centring with the narrowest window first and last, the supply check with the worst point first and last, and the line change. The replica's error in steps, read from its gate voltage, agrees at tt with the same error found from its current and the law's gm/ID within a tenth of a step.
 

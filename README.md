@@ -31,10 +31,10 @@ The time below is from a clean clone held to two cores of one machine with `task
 
 | Command | Two cores |
 |---|---|
-| `bash .ci/run` (which calls `make check`) | 1,486 s |
-| `make check` | 1,413 s |
-| of which sign-off (`signoff run signoff/wurx.toml`) | 1,001 s |
-| of which the own tests | 182 s |
+| `bash .ci/run` (which calls `make check`) | 2,310 s |
+| `make check` | 2,210 s |
+| of which sign-off (`signoff run signoff/wurx.toml`) | 1,692 s |
+| of which the own tests | 237 s |
 
 `bin/burlix` is the command-line entry, and `bin/burlix` alone lists every command with its arguments. A command refuses an unknown option or an extra argument. `bin/burlix bench wurx_detector_op ss_cold` runs a bench at another corner on the plain path, and prints its figures. `bin/burlix detbias ff_hot`, `bin/burlix carrier ff_hot`, `bin/burlix nqs`, `bin/burlix detnoise` and `bin/burlix imbalance` run the detector's bias proof, carrier bench, model comparison, noise bench and 40-seed mismatch bench on the schematic, or on another netlist with `--netlist FILE`, at tt where no corner is given. `bin/burlix biascur`, `bin/burlix biasstart` and `bin/burlix biasmismatch` do the same for the bias cell's currents, start-up and mismatch benches. `bin/burlix lookup-gmid sg13_lv_nmos tt id_w 0.8 0.4 12` reads the current density of a 0.8 um NMOS at gm/ID = 12 from the tables (see doc/device_tables.rst). Every number you give must be a plain decimal number.
 
