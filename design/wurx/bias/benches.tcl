@@ -315,38 +315,22 @@ proc ::wurx::bias::read_ramp {path} {
     return [list $names $rows]
 }
 
-# Find the window's end and irep's first rise past half its last value
-#
-# The timer's sizing extrapolates its capacitor from these two times.
-proc ::wurx::bias::window_times {names rows} {
-    set last [lindex $rows end]
+# Find the window's end
+proc ::wurx::bias::window_end {names rows} {
     set acq [expr {2 * [lsearch -exact $names acq] + 1}]
     set supply [expr {2 * [lsearch -exact $names supply] + 1}]
-    set replica [expr {2 * [lsearch -exact $names irep] + 1}]
-    set level [expr {0.5 * [lindex $last $supply]}]
+    set level [expr {0.5 * [lindex $rows end $supply]}]
     set high 0
-    set window ""
-    set reference ""
     foreach row $rows {
-        if {$reference eq "" && abs([lindex $row $replica]) >= 0.5 * abs([lindex $last $replica])} {
-            set reference [lindex $row 0]
-        }
         if {[lindex $row $acq] > $level && [lindex $row 0] > 10e-6} { set high 1 }
         if {$high && [lindex $row $acq] < $level} {
-            set window [lindex $row 0]
-            break
+            return [lindex $row 0]
         }
     }
     if {!$high} {
         error "burlix: acq was never high once the supply was up, so no acquisition window opened"
     }
-    if {$window eq ""} {
-        error "burlix: acq was still high when the run ended, so the window did not close"
-    }
-    if {$reference eq ""} {
-        error "burlix: irep was below half its final current when the window ended"
-    }
-    return [list $window $reference]
+    error "burlix: acq was still high when the run ended, so the window did not close"
 }
 
 # Find the reference's start
@@ -397,7 +381,7 @@ proc ::wurx::bias::startup_figures {names rows} {
         foreach row $tail { set sum [expr {$sum + [lindex $row $column]}] }
         dict set finals $name [expr {$sum / [llength $tail]}]
     }
-    set window [lindex [window_times $names $rows] 0]
+    set window [window_end $names $rows]
     set reference [reference_time $names $rows [dict get $finals irep] $window]
 
     # Find each output's settling time

@@ -423,7 +423,8 @@ proc ::wurx::bias::size_timer {sizes target corner detector folder} {
     set header [::burlix::kit::header $corner]
     for {set pass 1} {$pass <= 6} {incr pass} {
         lassign [trial_ramp $header [variant_netlist $sizes $folder/netlist-$pass] $detector $folder/ramp-$pass] names rows
-        lassign [window_times $names $rows] window start
+        set window [window_end $names $rows]
+        set start [reference_time $names $rows [lindex $rows end 1] $window]
         puts [format "burlix: timer pass %d gives %.1f us with %.1f um sides" $pass [expr {1e6 * $window}] \
             [dict get $sizes timer_cap_w]]
         if {abs($window - $target) <= 0.05 * $target} {
